@@ -1,12 +1,14 @@
-trim: the production trim search of pestrip, as the tester runs it
-* Run by the command benches whole and startup at the tester's conditions: the corner's process at
-* 1.2 V and 27 C.  Search 1 at the all-off word (TRIM_REQ 30..107 ns: the detector's reference
-* loop needs about 25 ns from EN at 2 ns); the word goes all-on at 107 ns; search 2 (TRIM_REQ
-* 127..207 ns).  DONE rises 8 TRIM_CLK edges after TRIM_REQ; FOUND is read at 106 and 206 ns.  Prints their voltages at the tester's input cells.
+trim: one production trim search of pestrip, as the tester runs it
+* Run by the command benches whole and startup at the tester's conditions (the corner's process at
+* 1.2 V and 27 C), twice side by side: once with the all-off word (won = 0) and once with the all-on
+* word (won = 1); the tester fuses the larger FOUND.  EN rises at 2 ns; TRIM_REQ rises at 30 ns
+* (once the detector's reference loop has started: see the peak detector) and stays high; DONE
+* rises 8 TRIM_CLK edges later.  FOUND and DONE are read at the tester's input cells at 106 ns.
 .include $ROOT/benches/pestrip_tb.spice
 .param c4=0 c3=0 c2=0 c1=0 c0=0
-VREQ REQS 0 pwl(0 0 30n 0 30.05n {vdd} 107n {vdd} 107.05n 0 127n 0 127.05n {vdd} 207n {vdd} 207.05n 0)
-VW w 0 pwl(0 0 107n 0 107.05n {vdd})
+.param won = 0
+VREQ REQS 0 pwl(0 0 30n 0 30.05n {vdd})
+VW w 0 {won*vdd}
 VWS0 WS0 w 0
 VWS1 WS1 w 0
 VWS2 WS2 w 0
@@ -24,43 +26,25 @@ VWS13 WS13 w 0
 .save v(ts_done) v(ts_f4) v(ts_f3) v(ts_f2) v(ts_f1) v(ts_f0)
 .control
 set num_threads=1
-tran 1p 207n 0 2p
-* FOUND and DONE at the tester's input cells, read at 106 and 206 ns; pestrip.trimmed
-* decodes them at vdd/2.  A failed meas leaves its sentinel -1, which fails the decoding.
-let v_f0_off = -1
-meas tran v_f0_off find v(ts_f0) at=106n
-echo "v_f0_off = $&v_f0_off"
-let v_f1_off = -1
-meas tran v_f1_off find v(ts_f1) at=106n
-echo "v_f1_off = $&v_f1_off"
-let v_f2_off = -1
-meas tran v_f2_off find v(ts_f2) at=106n
-echo "v_f2_off = $&v_f2_off"
-let v_f3_off = -1
-meas tran v_f3_off find v(ts_f3) at=106n
-echo "v_f3_off = $&v_f3_off"
-let v_f4_off = -1
-meas tran v_f4_off find v(ts_f4) at=106n
-echo "v_f4_off = $&v_f4_off"
-let v_done_off = -1
-meas tran v_done_off find v(ts_done) at=106n
-echo "v_done_off = $&v_done_off"
-let v_f0_on = -1
-meas tran v_f0_on find v(ts_f0) at=206n
-echo "v_f0_on = $&v_f0_on"
-let v_f1_on = -1
-meas tran v_f1_on find v(ts_f1) at=206n
-echo "v_f1_on = $&v_f1_on"
-let v_f2_on = -1
-meas tran v_f2_on find v(ts_f2) at=206n
-echo "v_f2_on = $&v_f2_on"
-let v_f3_on = -1
-meas tran v_f3_on find v(ts_f3) at=206n
-echo "v_f3_on = $&v_f3_on"
-let v_f4_on = -1
-meas tran v_f4_on find v(ts_f4) at=206n
-echo "v_f4_on = $&v_f4_on"
-let v_done_on = -1
-meas tran v_done_on find v(ts_done) at=206n
-echo "v_done_on = $&v_done_on"
+tran 1p 107n 0 2p
+* FOUND and DONE at the tester's input cells; pestrip.trimmed decodes them at vdd/2.  A failed
+* meas leaves its sentinel -1, which fails the decoding.
+let v_f0 = -1
+meas tran v_f0 find v(ts_f0) at=106n
+echo "v_f0 = $&v_f0"
+let v_f1 = -1
+meas tran v_f1 find v(ts_f1) at=106n
+echo "v_f1 = $&v_f1"
+let v_f2 = -1
+meas tran v_f2 find v(ts_f2) at=106n
+echo "v_f2 = $&v_f2"
+let v_f3 = -1
+meas tran v_f3 find v(ts_f3) at=106n
+echo "v_f3 = $&v_f3"
+let v_f4 = -1
+meas tran v_f4 find v(ts_f4) at=106n
+echo "v_f4 = $&v_f4"
+let v_done = -1
+meas tran v_done find v(ts_done) at=106n
+echo "v_done = $&v_done"
 .endc

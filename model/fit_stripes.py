@@ -24,7 +24,7 @@ current, so its width is W_13 (i_b / i_13), which keeps each switch's Ron loss i
 loss that its stripe's share of the current saves.  `--widths` prints that rule's widths, which
 xschem/switch_array.sch holds rounded.  The stated values were chosen with the network solve at
 the four corners (most words in band at the worst corner, R_p all-on / all-off within 0.85 to
-1.2, the band covered); that search is recorded in docs/failures.md.
+1.2, the band covered); that search is recorded in doc/failures.md.
 
 Writes spice/stripe_inductor.spice (the SPICE model) and spice/stripe_params.json (the same
 parameters for the network solve).  Run from the project's root:

@@ -3,7 +3,7 @@
 
 The switch and tank admittances come from ngspice on the schematic cells at typical (as the steps
 bench takes them); the 16,384 words' frequencies and R_p from the network solve (model).  Writes
-docs/plots/steps_density.png: the density of the sorted frequencies over the tuning range, with
+doc/plots/steps_density.png: the density of the sorted frequencies over the tuning range, with
 the band and a flat density for the same count, and R_p of every word against its frequency.
 Run from the project's root after `make netlists`: python3 model/plot_steps.py
 """
@@ -47,7 +47,7 @@ def main():
     b.set_xlabel("frequency (GHz); band 11.98 to 12.15 GHz in red")
     b.set_ylabel("R_p (ohm)")
     fig.tight_layout()
-    out = ROOT / "docs/plots/steps_density.png"
+    out = ROOT / "doc/plots/steps_density.png"
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
 

@@ -123,22 +123,28 @@ def local_cosim(body: str, folder: Path) -> str:
     return _SIM_ARGS.sub(copy, body)
 
 
-def run(corner: Corner, name: str, body: str, timeout: float = 1200,
-        expect_values: bool = True) -> dict[str, float]:
-    """Runs one deck (title, header, cells, body) and returns its printed `name = number` lines.
-
-    Fails on an ngspice error, a non-zero exit, a time-out or (unless expect_values is False: a
-    deck that only writes data) a deck that printed nothing.
-    """
+def _write(corner: Corner, name: str, body: str) -> Path:
+    """Writes one deck (title, header, cells, body) into the run folder."""
     deck = corner.folder / f"{name}.sp"
     body = local_cosim(body, corner.folder)
     deck.write_text(f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
+    return deck
+
+
+def _start(corner: Corner, deck: Path) -> subprocess.Popen:
     env = dict(os.environ)
     if (corner.folder / ".spiceinit").exists():
         env["SPICE_USERINIT_DIR"] = str(corner.folder)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    log = proc.stdout + proc.stderr
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def _finish(corner: Corner, name: str, proc: subprocess.Popen,
+            expect_values: bool) -> dict[str, float]:
+    """Waits for one ngspice run (no time limit: a loaded machine is slower, never failed) and
+    returns its printed `name = number` lines; fails on an ngspice error, a non-zero exit or
+    (unless expect_values is False: a deck that only writes data) a deck that printed nothing."""
+    log, _ = proc.communicate()
     (corner.folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if _ERROR.search(line)]
     if proc.returncode != 0 or bad:
@@ -151,3 +157,25 @@ def run(corner: Corner, name: str, body: str, timeout: float = 1200,
     if expect_values and not values:
         raise RuntimeError(f"ngspice {name} printed no figure")
     return values
+
+
+def run(corner: Corner, name: str, body: str, expect_values: bool = True) -> dict[str, float]:
+    """Runs one deck (title, header, cells, body) and returns its printed figures."""
+    return run_side_by_side([(corner, name, body)], expect_values)[0]
+
+
+def run_side_by_side(jobs: list[tuple[Corner, str, str]],
+                     expect_values: bool = True) -> list[dict[str, float]]:
+    """Runs several decks as parallel ngspice processes (one thread each) and returns each one's
+    printed figures, in order; every deck is written before any starts."""
+    decks = [(corner, name, _write(corner, name, body)) for corner, name, body in jobs]
+    procs = [(corner, name, _start(corner, deck)) for corner, name, deck in decks]
+    results, errors = [], []
+    for corner, name, proc in procs:
+        try:
+            results.append(_finish(corner, name, proc, expect_values))
+        except RuntimeError as err:
+            errors.append(str(err))
+    if errors:
+        raise RuntimeError("; ".join(errors))
+    return results

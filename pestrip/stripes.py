@@ -137,10 +137,39 @@ class Switches:
 
 @dataclass
 class Tank:
-    """The rest of the tank across P-N: conductance and capacitance (from ngspice, EN low)."""
+    """The rest of the tank across P-N: conductance and capacitance (from ngspice).
+
+    g, c at the design frequency; where the tank was also read at other frequencies (f_points,
+    with g_points and c_points, at least three), its admittance at any frequency comes from the
+    parabola through them, since the gain cell's and the buffer's capacitance moves a little with
+    frequency (0.06% from 11.4 to 12.8 GHz at typical: about 300 ppm of f across the range).
+    """
 
     g: float
     c: float
+    f_points: tuple = ()
+    g_points: tuple = ()
+    c_points: tuple = ()
+
+    def __post_init__(self):
+        n = len(self.f_points)
+        if n and (n < 3 or len(self.g_points) != n or len(self.c_points) != n):
+            raise ValueError("tank: need at least three frequencies, each with g and c")
+        if n and not (np.all(np.isfinite(self.g_points)) and np.all(np.isfinite(self.c_points))
+                      and np.all(np.asarray(self.c_points) > 0)):
+            raise ValueError("tank: a point is missing, not finite or has no capacitance")
+        if not (np.isfinite(self.g) and np.isfinite(self.c) and self.c > 0):
+            raise ValueError("tank: g and c must be finite, c positive")
+
+    def admittance(self, w) -> np.ndarray:
+        w = np.asarray(w, dtype=float)
+        if not self.f_points:
+            return self.g + 1j * w * self.c
+        x = np.asarray(self.f_points, float) / 1e9
+        f = w / (2 * np.pi) / 1e9
+        g = np.polyval(np.polyfit(x, np.asarray(self.g_points, float), 2), f)
+        c = np.polyval(np.polyfit(x, np.asarray(self.c_points, float), 2), f)
+        return g + 1j * w * c
 
 
 def word_bits(words) -> np.ndarray:
@@ -179,7 +208,7 @@ class Network:
         z[:, idx[N_FIXED:], idx[N_FIXED:]] += zsw
         ones = np.ones((len(words), N_STRIPES, 1), dtype=complex)
         y_l = np.linalg.solve(z, ones)[:, :, 0].sum(axis=1)
-        return y_l + self.tank.g + 1j * w * self.tank.c
+        return y_l + self.tank.admittance(w)
 
     def resonance(self, words, f_guess=12e9, iterations=30, tol=1e-12):
         """Resonant frequency (Hz) and R_p (ohm) of each word, by Newton's method on Im(Y)."""

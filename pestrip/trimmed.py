@@ -5,23 +5,27 @@ fuses the larger FOUND (the end that swings less needs the larger code, and whic
 flips with Ron over corners).  The part then works at any supply and temperature with that one
 code.  So the benches whole and startup first run benches/trim.sp on the corner's process (and
 mismatch draw) at 1.2 V and 27 C, then their own deck at the corner's supply and temperature with
-the fused code on TRIM_WORD.  Two ngspice runs, because the trim logic's Icarus simulation inside
+the fused code on TRIM_WORD.  Separate ngspice runs, because the trim logic's Icarus simulation inside
 d_cosim can't be started again after an ngspice `reset`.
 """
 from __future__ import annotations
 
 from typing import Callable
 
-from .ngspice import ROOT, Corner, at_tester, deck_body, run
+from .ngspice import ROOT, Corner, at_tester, deck_body, run, run_side_by_side
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 
 
 def tester_trim(corner: Corner) -> tuple[int, int]:
-    """FOUND of the search at all-off and at all-on, at the tester's conditions."""
-    v = run(at_tester(corner, TESTER_VDD, TESTER_TEMP), "trim", deck_body(ROOT / "benches/trim.sp"))
-    return tuple(decode(v, tag, TESTER_VDD) for tag in ("off", "on"))
+    """FOUND of the search at all-off and at all-on, at the tester's conditions: two ngspice
+    processes side by side, one search each."""
+    tester = at_tester(corner, TESTER_VDD, TESTER_TEMP)
+    body = deck_body(ROOT / "benches/trim.sp")
+    jobs = [(tester, f"trim_{tag}", f".param won={won}\n{body}")
+            for won, tag in ((0, "off"), (1, "on"))]
+    return tuple(decode(v, TESTER_VDD) for v in run_side_by_side(jobs))
 
 
 def level(v: dict[str, float], name: str, vdd: float) -> int:
@@ -36,11 +40,11 @@ def level(v: dict[str, float], name: str, vdd: float) -> int:
     return int(x > vdd / 2)
 
 
-def decode(v: dict[str, float], tag: str, vdd: float) -> int:
-    """FOUND of one search (tag off or on); DONE must be high."""
-    if level(v, f"v_done_{tag}", vdd) != 1:
-        raise RuntimeError(f"DONE was low at the end of the search at the {tag} word")
-    return sum(level(v, f"v_f{k}_{tag}", vdd) << k for k in range(5))
+def decode(v: dict[str, float], vdd: float) -> int:
+    """FOUND of one search; DONE must be high."""
+    if level(v, "v_done", vdd) != 1:
+        raise RuntimeError("DONE was low at the end of the search")
+    return sum(level(v, f"v_f{k}", vdd) << k for k in range(5))
 
 
 def fused(found: tuple[int, int]) -> int:

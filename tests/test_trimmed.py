@@ -6,53 +6,55 @@ from pestrip.trimmed import decode, fused
 VDD = 1.2
 
 
-def levels(code, done=1, tag="off"):
-    v = {f"v_f{k}_{tag}": VDD * ((code >> k) & 1) for k in range(5)}
-    v[f"v_done_{tag}"] = VDD * done
+def levels(code, done=1):
+    v = {f"v_f{k}": VDD * ((code >> k) & 1) for k in range(5)}
+    v["v_done"] = VDD * done
     return v
 
 
 @pytest.mark.parametrize("code", [0, 1, 16, 21, 30, 31])
 def test_codes_decode(code):
-    assert decode(levels(code), "off", VDD) == code
+    assert decode(levels(code), VDD) == code
 
 
 def test_bit_order_is_lsb_first():
     v = levels(0)
-    v["v_f4_off"] = VDD
-    assert decode(v, "off", VDD) == 16
+    v["v_f4"] = VDD
+    assert decode(v, VDD) == 16
 
 
 def test_near_rail_levels_count():
     v = levels(5)
-    v["v_f0_off"] = 0.97 * VDD
-    v["v_f1_off"] = 0.03 * VDD
-    assert decode(v, "off", VDD) == 5
+    v["v_f0"] = 0.97 * VDD
+    v["v_f1"] = 0.03 * VDD
+    assert decode(v, VDD) == 5
 
 
 def test_done_low_fails():
     with pytest.raises(RuntimeError):
-        decode(levels(7, done=0), "off", VDD)
+        decode(levels(7, done=0), VDD)
 
 
 @pytest.mark.parametrize("bad", [-1.0, 0.6, 0.5 * VDD, 2 * VDD])
 def test_unread_or_undecided_level_fails(bad):
     v = levels(7)
-    v["v_f2_off"] = bad
+    v["v_f2"] = bad
     with pytest.raises(RuntimeError):
-        decode(v, "off", VDD)
+        decode(v, VDD)
 
 
 def test_missing_bit_fails():
     v = levels(7)
-    del v["v_f3_off"]
+    del v["v_f3"]
     with pytest.raises(RuntimeError):
-        decode(v, "off", VDD)
+        decode(v, VDD)
 
 
-def test_other_tag_is_not_read():
+def test_missing_done_fails():
+    v = levels(7)
+    del v["v_done"]
     with pytest.raises(RuntimeError):
-        decode(levels(7, tag="on"), "off", VDD)
+        decode(v, VDD)
 
 
 def test_fused_is_the_larger_in_both_orders():

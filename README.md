@@ -70,7 +70,7 @@ n_in_band 2,060 to 2,400; lc_ratio 1.247 to 1.270; rp_ratio 0.80 (slow_cold) to 
 Ron of bit 13 2.93 ohm at slow_hot, Coff of bit 13 284 fF at fast_cold; q2_off (EN low) 12.7 (slow_hot) to 19.0
 (fast_cold), q2_on 13.2 to 23.1; tail_shift_pct, the half-spread of f over the 32 tail codes, 0.22 to
 0.26% (tank_ac, schematic; steps, model). Start-up kick 1.08 mV (startup).
-The tuning curve: docs/plots/steps_density.png (model/plot_steps.py: the network solve at typical,
+The tuning curve: doc/plots/steps_density.png (model/plot_steps.py: the network solve at typical,
 model, fed by schematic switch and tank admittances).
 
 ## Set-up and use
@@ -109,7 +109,7 @@ pending list and runs `signoff run` on signoff/pestrip.toml.
   benches (trim, whole, startup on pestrip_tb); `benches/blocks/` the leaf blocks' design benches.
 - `signoff/`: pestrip.limits.toml (the specification's locked corners and rows, included unchanged),
   pestrip.toml (cells, benches, the project's own rows), pending.
-- `docs/`: review.md (the design review's findings and where each is shown), failures.md (each
+- `doc/`: review.md (the design review's findings and where each is shown), failures.md (each
   design failure, its cause and fix), plots/.
 
 ### Bench conventions
