@@ -11,7 +11,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists test signoff blocks fit plots clean
+.PHONY: all netlists test signoff blocks fit plots hold clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
@@ -41,6 +41,10 @@ fit: netlists
 	$(PYTHON) model/fit_stripes.py
 plots: netlists
 	$(PYTHON) model/plot_steps.py
+
+# The fused code's swing over supply and temperature at tt, ss and ff (writes doc/hold.md).
+hold: netlists
+	$(PYTHON) -m pestrip.hold -j $(shell nproc)
 
 clean:
 	rm -rf build

@@ -45,21 +45,32 @@ class Corner:
     @classmethod
     def typical(cls, folder: Path, netlists: list[Path]) -> "Corner":
         """tt, 1.2 V, 27 C from the kit's libraries, for the fit outside the sign-off."""
+        return cls.from_kit("typical", "tt", 1.2, 27.0, folder, netlists)
+
+    @classmethod
+    def from_kit(cls, name: str, process: str, vdd: float, temp: float, folder: Path,
+                 netlists: list[Path]) -> "Corner":
+        """A corner written from the kit's libraries, outside the sign-off (the make targets'
+        sweeps): MOS section `process`; resistors and capacitors at their worst case with ss,
+        their best case with ff and typical with tt, as the locked corners pair them."""
+        passive = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+        if process not in passive:
+            raise ValueError(f"process {process!r}: one of {sorted(passive)}")
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         models = kit / "libs.tech/ngspice/models"
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text("\n".join([
-            f".lib {models}/cornerMOSlv.lib mos_tt",
-            f".lib {models}/cornerRES.lib res_typ",
-            f".lib {models}/cornerCAP.lib cap_typ",
-            ".temp 27", ".param vdd=1.2", ""]))
+            f".lib {models}/cornerMOSlv.lib mos_{process}",
+            f".lib {models}/cornerRES.lib res_{passive[process]}",
+            f".lib {models}/cornerCAP.lib cap_{passive[process]}",
+            f".temp {temp:g}", f".param vdd={vdd:g}", ""]))
         netlist = folder / "cells.spice"
         stdcells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         netlist.write_text("".join(Path(p).read_text() for p in [*netlists, stdcells]))
         osdi = sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))
         (folder / ".spiceinit").write_text("".join(f"osdi {p}\n" for p in osdi))
-        return cls("typical", 1.2, 27.0, header, netlist, folder)
+        return cls(name, vdd, temp, header, netlist, folder)
 
 
 def at_tester(corner: Corner, vdd: float = 1.2, temp: float = 27.0) -> Corner:

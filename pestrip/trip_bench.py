@@ -1,0 +1,58 @@
+"""The bench trip: the swing at which the comparator trips, and its deviation from nominal.
+
+A command bench around the plain deck benches/trip.sp.  In a mismatch sample it runs that deck
+twice side by side: once with the sample's models (the corner's `_mismatch` sections, the seed's
+draw) and once with the same corner's sections without mismatch.  Prints, from the sample,
+trip_swing_mv, trip_step_k and trip_settle_ns as the deck does, and
+  trip_nominal_mv  the trip of the run without mismatch
+  trip_dev_mv      |trip_swing_mv - trip_nominal_mv|, the deviation that the specification's
+                   50 mV bounds in every one of the 40 samples
+Outside a sample (no mismatch section in the header) it runs the deck once and prints no
+deviation.
+"""
+from __future__ import annotations
+
+import re
+import sys
+
+from .ngspice import ROOT, Corner, deck_body, run, run_side_by_side
+
+_MISMATCH = re.compile(r"^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
+
+
+def nominal_header(text: str) -> str:
+    """The header with every `.lib FILE SECTION_mismatch` line turned into `.lib FILE SECTION`;
+    fails if none was there."""
+    out, n = _MISMATCH.subn(r"\1", text)
+    if n == 0:
+        raise ValueError("the header holds no mismatch section")
+    return out
+
+
+def main() -> int:
+    corner = Corner.from_env()
+    body = deck_body(ROOT / "benches/trip.sp")
+    text = corner.header.read_text()
+    if not _MISMATCH.search(text):
+        v = run(corner, "trip", body)
+        nominal = None
+    else:
+        header = corner.folder / "header_nominal.spice"
+        header.write_text(nominal_header(text))
+        plain = Corner(f"{corner.name}@nominal", corner.vdd, corner.temp, header,
+                       corner.netlist, corner.folder)
+        v, nominal = run_side_by_side([(corner, "trip", body), (plain, "trip_nominal", body)])
+    for key in ("trip_swing_mv", "trip_step_k", "trip_settle_ns"):
+        if key not in v:
+            raise RuntimeError(f"trip printed no {key}")
+        print(f"{key} = {v[key]:.6g}")
+    if nominal is not None:
+        if "trip_swing_mv" not in nominal:
+            raise RuntimeError("the run without mismatch printed no trip_swing_mv")
+        print(f"trip_nominal_mv = {nominal['trip_swing_mv']:.6g}")
+        print(f"trip_dev_mv = {abs(v['trip_swing_mv'] - nominal['trip_swing_mv']):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
