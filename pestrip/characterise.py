@@ -35,8 +35,9 @@ def switches(corner: Corner, core: str = "spice/core.spice") -> Switches:
     def block(state: str) -> str:
         lines = []
         for b in range(N_BITS):
-            lines.append(f"let re{b} = real(-i(VA{b}))")
-            lines.append(f"let im{b} = imag(-i(VA{b}))/(2*pi*{F_CHAR:g})")
+            lines.append(f"let y{b} = (i(VB{b}) - i(VA{b}))/2")
+            lines.append(f"let re{b} = real(y{b})")
+            lines.append(f"let im{b} = imag(y{b})/(2*pi*{F_CHAR:g})")
             lines.append(f"echo \"g_{state}_{b} = $&re{b}\"")
             lines.append(f"echo \"c_{state}_{b} = $&im{b}\"")
         return "\n".join(lines)

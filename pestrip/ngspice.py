@@ -49,13 +49,18 @@ class Corner:
 
     @classmethod
     def from_kit(cls, name: str, process: str, vdd: float, temp: float, folder: Path,
-                 netlists: list[Path]) -> "Corner":
+                 netlists: list[Path], passives: str | None = None) -> "Corner":
         """A corner written from the kit's libraries, outside the sign-off (the make targets'
         sweeps): MOS section `process`; resistors and capacitors at their worst case with ss,
-        their best case with ff and typical with tt, as the locked corners pair them."""
+        their best case with ff and typical with tt, as the locked corners pair them, unless
+        `passives` (typ, wcs or bcs) names another."""
         passive = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
         if process not in passive:
             raise ValueError(f"process {process!r}: one of {sorted(passive)}")
+        if passives is not None:
+            if passives not in ("typ", "wcs", "bcs"):
+                raise ValueError(f"passives {passives!r}: one of typ, wcs, bcs")
+            passive = {process: passives}
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         models = kit / "libs.tech/ngspice/models"
         folder.mkdir(parents=True, exist_ok=True)

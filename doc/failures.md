@@ -177,3 +177,18 @@ Cause: ngspice folds a .model line to lower case, quoted strings too, so d_cosim
 no longer named the file.
 Fix: the command benches copy the program into their run folder as ./cosim_trim_sar.vvp
 (pestrip.ngspice.local_cosim, tested in tests/test_trimmed.py), as the sign-off does for plain decks.
+
+## The stripe solve placed words up to 168 ppm away from the circuit
+Seen: the first solve_check run (the network solve against ngspice AC of the same tank, 16 fixed
+words, typical, model against schematic) gave a largest error of 168 ppm against the 20 ppm row;
+the design review had found up to 220 ppm with the switches read alone.
+Cause, three parts, each found by comparing the solve's admittance with the AC bench's at the
+same frequencies (all-off and all-on words, 10 to 13.5 GHz): (1) the switches were read as a bare
+switch_array, without the 28 leads' loads that core puts on them; (2) the rest of the tank was read
+at 12 GHz only, but its capacitance falls 0.06% from 11.4 to 12.8 GHz (the gain cell and the
+buffer), 300 ppm of frequency across the range; (3) each switch's admittance was taken from the
+current at its a side alone, and the MOS model's capacitances are not reciprocal: the a and b
+currents differ, which left the off switches 0.16 fF heavy in all.
+Fix: the switches are read inside core, the tank at 11, 12 and 13 GHz (a parabola between), and a
+switch's admittance is the mean of the currents into its two sides.  solve_check then gave 3.7 to
+11.6 ppm over the four corners (largest at slow_hot).
