@@ -24,7 +24,7 @@ rtp tk p 10
 rtn tk n 10
 cdl det 0 50f
 crl ref_det 0 50f
-xbias ibias en vbt vbb vbd vdd 0 bias
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
 xdet p n vref det ref_det vbd vdd 0 drive load peak_detector_open
 vi load drive dc 0 ac 1
 ii 0 drive dc 0 ac 0

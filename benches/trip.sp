@@ -70,7 +70,7 @@ cln n 0 25f
 vck ck_s 0 pulse(0 {vdd} -15p 30p 30p 4.97n 10n)
 rck ck_s trim_clk 100
 
-xbias ibias en vbt vbb vbd vdd 0 bias
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
 xdet p n vref det ref_det vbd vdd 0 peak_detector
 xinv clkb trim_clk vdd 0 sg13g2_inv_1
 xcmp det ref_det clkb dec vdd 0 comparator

@@ -48,7 +48,11 @@ VDD VDD 0 {{vdd}}
 VPP P 0 {{vdd}}
 VNN N 0 {{vdd}}
 VEN EN 0 0
-VBT VBT 0 0
+* the switches' on-level from switch_bias, biased as in pestrip (it runs with EN low)
+BIB VDD IBIAS I = 100u*(temper+273.15)/300.15
+RIB VDD IBIAS 1Meg
+XBIAS IBIAS EN VBT VBC VBB VBD VBS VDD 0 bias
+XSB VBS VGON VDD 0 switch_bias
 {_words('{vdd}')}
 {code}
 {drives}
@@ -71,7 +75,8 @@ ac lin 1 {F_CHAR:g} {F_CHAR:g}
 
 
 # Cells whose netlists the tank's admittance needs, beside spice/core.spice.
-TANK_CELLS = ["gain_cell", "tail_dac", "tank_cap", "bias", "cml_buffer", "peak_detector"]
+TANK_CELLS = ["gain_cell", "tail_dac", "tank_cap", "bias", "switch_bias", "cml_buffer",
+              "peak_detector"]
 TANK_CODE = 16  # tail code at which the running core's capacitance is read
 
 
@@ -80,7 +85,7 @@ def _core_instance() -> str:
     bb = " ".join(f"b{b}" for b in reversed(range(N_BITS)))
     w = " ".join(f"W{b}" for b in reversed(range(N_BITS)))
     tc = " ".join(f"TC{k}" for k in reversed(range(5)))
-    return f"XCORE P N {a} {bb} {w} VBT EN {tc} VDD 0 core"
+    return f"XCORE P N {a} {bb} {w} VBT VBC VGON EN {tc} VDD 0 core"
 
 
 def surroundings(core: str = "spice/core.spice", en: str = "{en*vdd}",
@@ -103,7 +108,8 @@ VREF VREF 0 0.169
 {_words(words)}
 {code}
 {_core_instance()}
-XBIAS IBIAS EN VBT VBB VBD VDD 0 bias
+XBIAS IBIAS EN VBT VBC VBB VBD VBS VDD 0 bias
+XSB VBS VGON VDD 0 switch_bias
 XBUF P N OUTP OUTN VBB VDD 0 cml_buffer
 COP OUTP 0 50f
 CON OUTN 0 50f

@@ -9,9 +9,9 @@ vddb vddb 0 {vdd}
 bib vdd ibias I=100u*(temper+273.15)/300.15
 rib vdd ibias 1meg
 ven en 0 {vdd}
-xbias ibias en vbt vbb vbd vdd 0 bias
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
 * the tail line VBT carries its own load (the tail units), as in the core
-xdac vbt tail en 0 0 0 0 0 vdd 0 tail_dac
+xdac vbt vbc tail en 0 0 0 0 0 vdd 0 tail_dac
 vtl tail 0 0.6
 
 vps ps 0 dc {vdd} ac 0.5 sin({vdd} 0.25 {fin} 0 0 0)

@@ -19,8 +19,8 @@ vt3 tc3 0 {vdd*b3}
 vt2 tc2 0 {vdd*b2}
 vt1 tc1 0 {vdd*b1}
 vt0 tc0 0 {vdd*b0}
-xbias ibias en vbt vbb vbd vdd 0 bias
-xdac vbt tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
+xdac vbt vbc tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
 vtail tail tail_m 0
 xgc p n tail 0 gain_cell
 

@@ -33,8 +33,8 @@ rt0 t0 tc0 1k
 * start: a charge of C_tank x 1 mV (1.66 fC) across P-N at EN's 50% point
 istart n p pulse(0 166u 0.225n 1p 1p 10p 1)
 
-xbias ibias en vbt vbb vbd vdd 0 bias
-xdac vbt tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
+xdac vbt vbc tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
 * 0 V ammeter for the tail current
 vtail tail tail_m 0
 xgc p n tail 0 gain_cell

@@ -33,7 +33,7 @@ rsn ns n {rs}
 cdl det 0 50f
 crl ref_det 0 50f
 
-xbias ibias en vbt vbb vbd vdd 0 bias
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
 xdet p n vref det ref_det vbd vdd 0 peak_detector
 
 .control
