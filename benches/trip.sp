@@ -31,7 +31,7 @@ trip bench: the differential tank swing at which the comparator first says the s
 * Window: 0.410 to 0.518 V in 4 mV steps: the slow_cold mean (about 0.466 V) - 5 sigma (about 9 mV,
 * 4 seeds) on the low side, the typical trip (0.472 V) plus its corner drift on the high side. Transient
 * steps of 6 ps (14 per period): the detector's hold node moves less than 0.1 mV against 1 ps steps; a
-* run takes about 2 minutes of CPU.
+* run takes about 1.5 minutes of CPU, as it stops once the trip is found.
 
 .param vref = 0.169
 .param alo = 0.410
@@ -75,12 +75,16 @@ xdet p n vref det ref_det vbd vdd 0 peak_detector
 xinv clkb trim_clk vdd 0 sg13g2_inv_1
 xcmp det ref_det clkb dec vdd 0 comparator
 xbuf dec_buf dec vdd 0 sg13g2_buf_1
+* bench only: the run stops at the first TRIM_CLK rising edge (after the first two steps) that finds
+* DEC high, once DEC has been read 0.1 ns before it: no step after the trip is simulated
+bdg decg 0 V = time > 25n ? v(dec)*v(trim_clk)/(v(vdd)*v(vdd)) : 0
 
 .control
 set num_threads=1
 * nstep = 27 (as the .param above): 28 intervals of 10 ns
 let nstep = 27
-save v(p) v(n) v(det) v(ref_det) v(dec) v(vdd)
+save v(p) v(n) v(det) v(ref_det) v(dec) v(vdd) v(decg)
+stop when v(decg) > 0.5
 tran 6p 280n 0 6p
 let halfv = 0.5*mean(v(vdd))
 let vpn = v(p) - v(n)
