@@ -14,8 +14,8 @@ rib vdd ibias 1meg
 ven en_s 0 pwl(0 0 5n 0 5.05n {vdd} 25n {vdd} 25.05n 0)
 ren en_s en 100
 
-xbias ibias en vbt vbb vbd vddb 0 bias
-xdac vbt tail en vddt vddt vddt vddt vddt vddt 0 tail_dac
+xbias ibias en vbt vbc vbb vbd vbs vddb 0 bias
+xdac vbt vbc tail en vddt vddt vddt vddt vddt vddt 0 tail_dac
 vtl tail 0 0.6
 xbuf vddc vddc outp outn vbb vddc 0 cml_buffer
 cop outp 0 50f

@@ -32,8 +32,8 @@ xb2 tc2 a2 vdd 0 sg13g2_buf_1
 xb1 tc1 a1 vdd 0 sg13g2_buf_1
 xb0 tc0 a0 vdd 0 sg13g2_buf_1
 
-xbias ibias en vbt vbb vbd vdd 0 bias
-xdac vbt tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
+xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
+xdac vbt vbc tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
 vtail tail tail_m 0
 xgc p n tail 0 gain_cell
 xtc p n 0 tank_cap
@@ -41,7 +41,7 @@ xtc p n 0 tank_cap
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vbt) v(vbb) v(vbd) i(vtail)
+save v(vbt) v(vbc) v(vbb) v(vbd) i(vtail)
 tran 1p 70n 0 1p
 let worst = 0
 let ierr_worst = 0
