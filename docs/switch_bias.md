@@ -56,12 +56,16 @@ none, more so hot.
 
 ## Loop and drive (benches/blocks/switch_bias_loop_tb.sp)
 
+The loop is opened at the replica's gate (1 kH from VGON, 1 F to the AC source) on `switch_bias_open`,
+which `make netlists` derives from the schematic's netlist; loop gain read at 1 kHz.
+
+
 | corner | loop gain dB | unity gain MHz | phase margin deg | VGON conductance at 10 MHz, mS | at 100 MHz, mS |
 |---|---|---|---|---|---|
-| typical | 34.9 | 3.94 | 87.6 | 54.6 (earlier run, same circuit) | 36.2 |
-| slow_hot | 28.5 | 4.59 | 86.3 | 26.1 | 21.6 |
-| slow_cold | 34.2 | 3.23 | 87.9 | 37.1 | 26.9 |
-| fast_cold | 29.5 | 3.34 | 89.4 | 88.6 | 52.9 |
+| typical | 34.9 | 3.94 | 87.6 | 55.0 | 36.2 |
+| slow_hot | 28.5 | 4.59 | 86.3 | 26.3 | 21.6 |
+| slow_cold | 34.2 | 3.23 | 87.9 | 37.4 | 26.9 |
+| fast_cold | 29.5 | 3.34 | 89.4 | 91.2 | 52.9 |
 
 ## A word change (benches/blocks/vgon_bump_tb.sp)
 
