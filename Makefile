@@ -11,7 +11,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists test signoff blocks fit plots hold clean
+.PHONY: all netlists test signoff blocks fit plots hold crossings clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
@@ -53,6 +53,10 @@ plots: netlists
 # The fused code's swing over supply and temperature at tt, ss and ff (writes doc/hold.md).
 hold: netlists
 	$(PYTHON) -m pestrip.hold -j $(shell nproc)
+
+# Each block's shortest bench at the crossings of the ranges (writes doc/crossings.md).
+crossings: netlists
+	$(PYTHON) -m pestrip.crossings -j $(shell nproc)
 
 clean:
 	rm -rf build

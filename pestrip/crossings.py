@@ -29,8 +29,12 @@ CROSSINGS = [
     ("ff_pass_wcs", "ff", 1.32, -20, "wcs"),
 ]
 # The shortest bench of each block (in signoff/pestrip.toml), and the tank's band.
-BENCHES = ["tail_step", "tail_supply", "switch_bias", "sb_loop", "det_loop", "blocks_bias",
-           "blocks_buffer", "blocks_comparator", "blocks_detector", "tank_ac"]
+BENCHES = ["tail_step", "tail_supply", "sb_level", "sb_loop", "det_loop", "tank_ac",
+           "bias_tb", "cml_buffer_tb", "comparator_tb", "peak_detector_tb", "gain_cell_tb",
+           "tank_cap_tb"]
+# Block decks that the project's configuration does not run: added as benches here.
+BLOCK_DECKS = ["bias_tb", "cml_buffer_tb", "comparator_tb", "peak_detector_tb", "gain_cell_tb",
+               "tank_cap_tb"]
 
 
 def config() -> str:
@@ -45,7 +49,13 @@ res = "{r}"
 cap = "{r}"
 hbt = "{r}"
 """ for n, p, v, t, r in CROSSINGS)
-    return text.rstrip() + "\n\n# The crossings (pestrip.crossings), added to the project's configuration.\n" + corners
+    benches = "".join(f"""
+[[bench]]
+name = "{b}"
+deck = "benches/blocks/{b}.sp"
+""" for b in BLOCK_DECKS)
+    return (text.rstrip() + "\n\n# The crossings (pestrip.crossings), added to the project's "
+            "configuration.\n" + corners + benches)
 
 
 def sim(bench: str, corner: str) -> tuple[str, str, int, str]:

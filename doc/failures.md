@@ -192,3 +192,37 @@ currents differ, which left the off switches 0.16 fF heavy in all.
 Fix: the switches are read inside core, the tank at 11, 12 and 13 GHz (a parabola between), and a
 switch's admittance is the mean of the currents into its two sides.  solve_check then gave 3.7 to
 11.6 ppm over the four corners (largest at slow_hot).
+
+## The tail current followed the supply (three attempts; still open)
+Seen (design review R3.1): the landed tail at code 16, ss, -20 C gave 3.06 / 3.50 / 3.92 mA at
+1.08 / 1.2 / 1.32 V (+/-12%): 0.25 um units and mirror copies whose drains follow VDD.
+Attempts, each judged by benches/blocks/tail_supply_tb.sp (codes 0, 16, 31; P and N at the supply;
+schematic) against the plan's +/-2%:
+1. Units cascoded by their group switches (gate on VBC from a resistor-over-diode branch), the
+   bias block's mirrors unchanged: +/-5.4 to 7.3% over the four corners (exploration decks).
+2. As 1, with the bias mirrors at longer channels (NMOS 2 um, PMOS 1 to 2 um): worse at 1.08 V,
+   +/-4 to 21%: the longer PMOS needs more Vsg and squeezes the NMOS copy out of saturation.
+3. Self-cascoded mirrors on both sides of the bias block, units of 12u/0.5u at a low overdrive,
+   cascodes of 12u/0.3u, VBC 0.4 to 0.5 V above VBT: 3.4% (fast_cold), 3.7% (typical), 4.3%
+   (slow_cold), 7.8% (slow_hot) (tail_supply, schematic). The change is the same at every code
+   (about +/-3% at fast_cold), so it sits in the bias block, not in the units' headroom: VBC moves
+   18 mV and the units' drains 20 mV over the supply, and the units at 0.17 V (fast_cold) are not
+   deep in saturation.
+State: attempt 3 is the design; the row tail_supply stays pending with its best figure. What is
+left: VBC from a branch whose current does not follow the supply (its PMOS copy is the one
+uncascoded path), and units held deeper in saturation within TAIL's 0.40 V at slow_hot.
+
+## Stopping the tail's groups kicked VBT and lost a third of the tail for 1 ns
+Seen: with the groups switched off by their cascodes (no steering), tail_step at typical gave VBT
+settling in 1.76 to 2.07 ns and a tail current 34% low 1 ns after the 15 -> 16 step (schematic);
+the cascode gate drivers on the VBC rail rose in about 2 ns (a PMOS with only VBC, 0.7 V, of
+overdrive), so the old group stopped long before the new one started.
+Cause: a stopped group's drains fall to VSS and come back through the units' gate-drain
+capacitance onto VBT (3 pF of unit gates, held by a 1 mA diode), and break-before-make at every
+step.
+Fix: each binary group steers its current to VDD through a second cascode while its bit is 0, so
+the units never stop; the cascode gates switch through CMOS pass gates from VBC (the NMOS half fast
+from VSS) with weaker pull-downs (make before break); the VBT diode carries 3 mA, with 1.4 pF of
+cap_cmim beside it.  tail_step then gave VBT settled within 1% at once (0 ns) at the four corners.
+The current itself still dips after the largest step at slow_cold (-20% 1 ns after it, settled
+well within the 5 ns before the comparator strobes), where VBC's pass gates are slowest.
