@@ -31,8 +31,10 @@ other metal-like resistor the kit has. Its sheet resistance follows the corner (
 process-free reference; each die's law is what the swing budget needs.
 
 Switch widths: the first landing's x 1.10 (bit 0 7.4 um ... bit 13 1073.6 um, fingers of at most
-5 um). Drivers: kit buffer from W (buf_1 to buf_16; two buf_16 for bits 12 and 13), then an
-inverter of the block: PMOS 0.2 x and NMOS 0.18 x the switch width, NMOS source at VGON, body VSS.
+5 um). Drivers: from W a kit buffer (buf_2 to buf_16, its output at least a quarter of the next input;
+bits 10 to 13: two kit inv_16 in parallel and an inverter of the block, 0.06 / 0.04 x the switch
+width), then the final inverter of the block: PMOS 0.2 x and NMOS 0.18 x the switch width, NMOS
+source at VGON, body VSS.
 
 ## Levels (benches/blocks/switch_bias_tb.sp)
 
@@ -72,12 +74,16 @@ which `make netlists` derives from the schematic's netlist; loop gain read at 1 
 W = 0b01111111111111 -> 0b10000000000000 at 2 ns (bit 13's gate charge, 1.3 to 1.9 pC) and back at
 12 ns (bits 12..0, 2.8 to 4 pC), 100 ohm and 50 ps edges on every pin.
 
-| corner | bump, bit 13 on, mV | bump, bits 12..0 on, mV | back within 1 mV, ns | area, mV.ns | slowest gate edge, ps |
+| corner | bump, bit 13 on, mV | bump, bits 12..0 on, mV | back within 1 mV, ns (bit 13 on / bits 12..0 on) | area, mV.ns | slowest gate edge (any bit), ps |
 |---|---|---|---|---|---|
-| typical | 54.7 | 111.3 | 4.5 / 7.0 | 27.0 | 82.8 |
-| slow_hot | 47.0 | 98.1 | 6.2 / 7.3 | 60.3 | 109.2 |
-| slow_cold | 53.4 | 109.8 | 6.0 / 6.8 | 48.7 | 90.3 |
-| fast_cold | 63.1 | 126.2 | 5.0 / 5.8 | 15.9 | 65.7 |
+| typical | 57.4 | 127.5 | 4.5 / 6.9 | 27.1 | 80 |
+| slow_hot | 49.2 | 111.4 | 6.2 / 7.3 | 60.8 | 99 |
+| slow_cold | 56.0 | 127.1 | 6.0 / 6.7 | 49.3 | 77 |
+| fast_cold | 66.2 | 144.1 | 5.0 / 5.7 | 16.0 | 68 |
+
+The waveforms: docs/plots/vgon_bump.png (the same deck with the waveform written out).
 
 The area is the integral of VGON's excursion over an edge's 10 ns; at about 1 ppm per mV it is
-0.5 to 4.5 mrad of phase at 12 GHz. The slowest edge at slow_hot is bit 13's turn-on (109 ps).
+1.2 to 4.6 mrad of phase at 12 GHz. Edges are 10-90% of VDD - VGON; turn-on edges are taken on the
+gate's voltage over VGON, so that VGON's own bump is not counted twice. The slowest at slow_hot
+are the turn-on edges of bits 10 to 12 (95 to 99 ps).
