@@ -226,3 +226,23 @@ from VSS) with weaker pull-downs (make before break); the VBT diode carries 3 mA
 cap_cmim beside it.  tail_step then gave VBT settled within 1% at once (0 ns) at the four corners.
 The current itself still dips after the largest step at slow_cold (-20% 1 ns after it, settled
 well within the 5 ns before the comparator strobes), where VBC's pass gates are slowest.
+
+## switch_bias: the first loops missed the reference (block benches, schematic)
+- The kit's Rparasitic (aluminium) was the planned metal reference; the sign-off simulates only
+  the kit's rsil, rppd and rhigh ("the schematic of switch_bias has no .subckt Rparasitic"). The
+  reference is rsil (TC1 3.1e-3): Ron follows rsil's law, not the stripes' 3.8e-3, and rsil's
+  corner (+14% at ss, -14% at ff). Open: what this leaves in k is for the hold sweep to show.
+- An NMOS-pair folded-cascode amplifier reading nodes 30 mV below VDD balanced 2 to 8 mV off
+  (6 to 20% of Ron) and could not reach the drive level at ff. Fix: a common-gate current
+  comparator (replica and reference each into a cascoded common-gate PMOS, compared by an NMOS
+  cascode mirror), and a translator from its output to the follower's input.
+- Equal PTAT currents in replica and reference doubled the replica's drop over temperature and
+  bent bit 13's law 2.5 to 3% flat. Fix: the drop set by an rppd and kept at 8 to 25 mV: the law
+  holds within +/-1.3% (switch_bias_tb, eight corners).
+- At ff the mirror's cascode was starved (40 mV across it) and the replica missed by 5.9%. Fix:
+  cascode bias from a replica leg (Vgs + 0.15 V), mirror devices 8u/2u: residual +/-0.5%.
+- After a word change's charge dump VGON undershot 23 to 26% (the follower's second pole). Fix:
+  a 10 pF / 70 ohm snubber on VGON: 13 to 16 mV.
+- With all 14 gates timed, middle bits' edges reached 192 ps at slow_hot (pre-drivers too small
+  for the final inverters). Fix: pre-drive at least a quarter of the inverter's input, three
+  stages on bits 10 to 13: 95 to 99 ps at slow_hot.
