@@ -8,7 +8,6 @@ vgon_step: the largest sorted-neighbour word change and back, at a fixed tail co
 * need the crossings to a few tens of fs).
 .include $ROOT/benches/pestrip_tb.spice
 .param c4=1 c3=0 c2=0 c1=0 c0=0
-.param wa=0 wb=0
 .func wbit(w, k) = floor(w / 2^k) - 2 * floor(w / 2^(k + 1))
 VREQ REQS 0 0
 VWS0 WS0 0 pwl(0 {wbit(wa,0)*vdd} 30n {wbit(wa,0)*vdd} 30.05n {wbit(wb,0)*vdd} 40n {wbit(wb,0)*vdd} 40.05n {wbit(wa,0)*vdd})

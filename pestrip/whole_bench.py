@@ -2,9 +2,9 @@
 
 A command bench (pestrip.trimmed): the trim at 1.2 V and 27 C on the corner's process, then
 benches/whole.sp at the corner's supply and temperature with the larger FOUND.  It reads whole.txt (v(P)-v(N), v(OUTP)-v(OUTN) and the supply current of the second transient,
-from 10 ns) in $SIGNOFF_DIR.  Windows: the all-on word 12..22 ns, the all-off word 32..42 ns, the
+from 14 ns) in $SIGNOFF_DIR.  Windows: the all-on word 16..26 ns, the all-off word 36..46 ns, the
 in-band words of lowest and highest R_p at this corner (wd3, wd4, from the stripe solve at the
-corner, printed) 52..62 and 72..82 ns, all with TRIM_WORD = the larger
+corner, printed) 56..66 and 76..86 ns, all with TRIM_WORD = the larger
 FOUND of the trim at 1.2 V and 27 C (see benches/whole.sp).  Prints
   swing_min_v, swing_max_v   the lowest and highest differential tank swing, peak, of the four
                              words (the two end words and the in-band extremes of R_p)
@@ -25,8 +25,8 @@ from .trimmed import bench
 from .wave import frequency, peak_swing, read_wrdata
 
 BAND = (11.98e9, 12.15e9)
-WINDOWS = {"on": (12e-9, 22e-9), "off": (32e-9, 42e-9),
-           "rp_low": (52e-9, 62e-9), "rp_high": (72e-9, 82e-9)}
+WINDOWS = {"on": (16e-9, 26e-9), "off": (36e-9, 46e-9),
+           "rp_low": (56e-9, 66e-9), "rp_high": (76e-9, 86e-9)}
 
 
 def measure(folder: Path, vdd: float) -> dict[str, float]:

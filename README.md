@@ -12,28 +12,35 @@ finds the smallest tail code whose swing clears a detector's reference, and the 
 ## Block diagram
 
 ```
-   W[13:0]           IBIAS (PTAT)        EN   TRIM_WORD[4:0]  TRIM_REQ  TRIM_CLK (100 MHz)
-      |                   |              |          |            |          |
-+-----v----------+   +----v-----+  VBT  +v----------v------------v----------v------+
-| switch_array   |   | bias     |------>| tail_dac  <--TC[4:0]--  trim_sar (SV,     |
-| 14 PMOS + kit  |   | x10, VBT |       | 21 + TC   |              d_cosim/Icarus)  |
-| inverters      |   | VBB, VBD |       | units     |              search from 31   |
-+--a[i]---b[i]---+   +-+------+-+       +-----+-----+            +--^-------+------+
-   |       |           |VBB   |VBD            |TAIL                 |DEC    | FOUND[4:0], DONE
-+--v-------v------------------+  |      +-----v------+   CLKB  +----+-------+--+
-| stripe_inductor (model):    |  |      | gain_cell  |  +----->| comparator    |<- kit inverter
-| 2 fixed + 14 switched       |  |      | NMOS pair  |  |      | StrongARM+SR  |   of TRIM_CLK
-| stripes, coupled, CT = VDD  |  |      +-----+------+  |      +--^---------^--+
-+-------------+---------------+  |            |         |         |DET      |REF_DET
-              | P, N (tank)      |            |         |   +-----+---------+-----+
-   +----------+--------+---------v---------+--+---------+---| peak_detector       |<- VREF
-   | tank_cap (cmim)   | cml_buffer -> OUTP/OUTN (50 fF)    | followers + replica |
-   +-------------------+------------------------------------+---------------------+
+   W[13:0]        IBIAS (bench, PTAT)          EN   TRIM_WORD[4:0]  TRIM_REQ  TRIM_CLK (100 MHz)
+      |                  |                      |         |             |          |
++-----v---------+   +----v-----+ VBT, VBC +-----v---------v-------------v----------v------+
+| switch_array  |   | bias     |--------->| tail_dac    <--TC[4:0]--  trim_sar (SV,      |
+| 14 PMOS, own  |   | self-    |          | 21 + TC     |             d_cosim/Icarus)   |
+| drivers to    |   | cascoded |          | units,      |             search from 31    |
+| VGON          |   | mirrors  |          | cascoded,   |             +--^--------+-----+
++--a[i]--b[i]---+   +-+--+--+--+          | steered     |                |DEC     | FOUND[4:0], DONE
+   |      |  ^ VGON   |  |  |VBS (no EN) +------+------+                |
+   |      | +-+--------v--+ |VBB,VBD (VBD:no EN)  | TAIL                 |
+   |      | | switch_bias |  |                  +-v----------+  CLKB  +---+-----------+
+   |      | | Ron replica |  |                  | gain_cell  |  +---->| comparator    |<- kit inverter
+   |      | | vs rsil     |  |                  | NMOS pair  |  |     | StrongARM+SR  |   of TRIM_CLK
+   |      | +-------------+  |                  +-----+------+  |     +--^---------^--+
++--v------v--------------------+ |                    |         |        |DET      |REF_DET
+| stripe_inductor (model):     | |                    |         |  +-----+---------+-----+
+| 2 fixed + 14 switched        | |                    |         |  | peak_detector       |<- VREF
+| stripes, coupled, CT = VDD   | |                    |         |  | followers + replica |
++-------------+----------------+ |                    |         |  +----------^----------+
+              | P, N (tank)      v                    |         |             |
+   +----------+--------+----------------------+-------+---------+-------------+
+   | tank_cap (cmim)   | cml_buffer -> OUTP/OUTN (50 fF per side)               |
+   +-------------------+--------------------------------------------------------+
 ```
 
-The drawn core (not drawn yet) is gain_cell, tail_dac, switch_array and tank_cap (spice/core.spice).
-The inductor stays a model beside it, joined at P, N, the centre tap (VDD) and the 28 switch
-terminals. Everything above the leaf cells is hand-written SPICE (spice/pestrip.spice).
+The core is gain_cell, tail_dac, switch_array and tank_cap (spice/core.spice); bias, switch_bias,
+the buffer, the detector and the comparator sit beside it. The inductor stays a model, joined at
+P, N, the centre tap (VDD) and the 28 switch terminals. Everything above the leaf cells is
+hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
