@@ -59,8 +59,10 @@ deck = "benches/blocks/{b}.sp"
 
 
 def sim(bench: str, corner: str) -> tuple[str, str, int, str]:
+    out = f"build/crossings/{bench}_{corner}"  # one folder a run: parallel runs must not share
     proc = subprocess.run(["signoff", "sim", "build/crossings/crossings.toml", bench,
-                           "--corner", corner], cwd=ROOT, capture_output=True, text=True)
+                           "--corner", corner, "--out", out], cwd=ROOT, capture_output=True,
+                          text=True)
     out = "\n".join(ln for ln in (proc.stdout + proc.stderr).splitlines()
                     if not ln.startswith("Not a sign-off"))
     return bench, corner, proc.returncode, out
