@@ -1,0 +1,156 @@
+pestrip: review table
+=====================
+
+Each finding of the design reviews (of the plan: DR1 to DR12; second review: R2.1 to R2.3; after
+the first landing: R3.1 to R3.9), with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it with its figure. "Schematic" figures are transistor-level
+ngspice runs of the xschem leaf cells with estimated wire loads; "model" figures are the stripe
+network solve fed by schematic admittances. No figure here comes from an extracted layout: the
+core's drawing does not match the present tail DAC and switch array yet (pending core-layout).
+Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "CI" is
+`signoff run signoff/pestrip.toml` inside .ci/run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - DR1
+     - the search read each decision one trial late
+     - high
+     - comparator strobed on TRIM_CLK's falling edge through a kit inverter
+     - trim_logic block bench (a stand-in comparator answering after the falling edge): every trial
+       right at typical. The Icarus bench with a latency model and the per-code sweep are pending
+       (logic-bench, sweep-per-code)
+   * - DR2
+     - the fixed trim word is not the lower-swing end everywhere
+     - high
+     - the tester searches at all-off and all-on and fuses the larger code
+     - whole runs both searches at every corner (two parallel ngspice runs): found 16 / 16 at
+       typical, 17 / 17 at slow_cold (`signoff sim`, schematic); rp_ratio 0.83 (slow_cold) to 1.02
+       (fast_cold) (steps, model)
+   * - DR3
+     - trim steps kick the shared bias line
+     - high
+     - steered, cascoded tail groups (the units never stop); VBT diode at 3 mA with 1.4 pF beside it
+     - tail_settle row: VBT within 1% at once (0 ns) at typical and slow_cold (`signoff sim`,
+       schematic); the first unsteered redesign took 1.8 to 2.1 ns (doc/failures.md)
+   * - DR4
+     - the start-up bench did not start from 1 mV
+     - medium
+     - operating point with EN low, a C_tank x 1 mV kick at EN's 50% point
+     - startup bench: start_imbalance_mv 1.07 to 1.14; t90 11.8 ns (typical, code 16) and 13.1 ns
+       (slow_cold, code 20) in the start-up deck run with fixed codes (schematic)
+   * - DR5
+     - Q from a running gain cell is not the tank's Q
+     - medium
+     - tank_ac adds an AC with EN low; resonance at the peak of \|Z\|
+     - tank_ac's q2 rows; Q2 tests include net negative conductance (make test)
+   * - DR6
+     - the swing window did not close
+     - high
+     - trip, step and word-ratio budget
+     - whole: swing 0.482 to 0.549 V at typical; 0.243 V (all-on word, still starting in its
+       window) to 0.469 V at slow_cold (`signoff sim`, schematic): swing_min pending
+   * - DR7
+     - the plan tuned L alone
+     - high
+     - the fit targets L.C with the switches' and tank's admittances
+     - lc_ratio 1.245 (slow_hot) to 1.272 (fast_cold) (steps, model)
+   * - DR8
+     - gain-cell gm and capacitance budgeted apart
+     - medium
+     - gm margin about 1.6 at slow_hot, about 0.25 pF
+     - tank_ac tail_shift_pct (CI)
+   * - DR9
+     - CI time
+     - medium
+     - trip stops once it trips; the two searches run side by side; no wall-clock limit anywhere
+     - CI's time in the README
+   * - DR10
+     - one fused code across temperature
+     - high
+     - PTAT IBIAS; switch Ron held to a metal law by switch_bias
+     - whole and startup trim at 1.2 V, 27 C and run the corner; the hold sweep (make hold) is not
+       run yet (pending hold-k)
+   * - DR11
+     - the tail range and the search's end codes
+     - medium
+     - search from 31; tester rejects 0 and 31
+     - found 16 (typical) and 17 (slow_cold), inside 1..30 (whole, schematic)
+   * - DR12
+     - the weights' spread was not budgeted
+     - high
+     - weights in ratio 1.89
+     - n_in_band 2,063 (fast_cold) to 2,314 (typical); mean step 6.1 to 6.8 ppm (steps, model)
+   * - R2.1
+     - one fused code was never judged away from the trim conditions
+     - high
+     - whole trims at 1.2 V, 27 C, judges the corner
+     - in place; what it exposes is swing_min at slow_cold (pending)
+   * - R2.2
+     - swing bounded only at the end words
+     - medium
+     - whole also runs the in-band words of extreme R_p
+     - rp_word_low 1.03 to 1.06, rp_word_high 1.06 to 1.12 (steps, model); in-band words 0.40 and
+       0.43 V at slow_cold, 0.53 and 0.55 V at typical (whole, schematic)
+   * - R2.3
+     - capacitance-only extraction hides series loss
+     - high
+     - series R of P, N, plates and leads in every extracted run
+     - not built: no extracted core is simulated yet (pending core-layout)
+   * - R3.1
+     - the tail current follows the supply (+/-12%)
+     - high
+     - cascoded, steered units on VBC; self-cascoded bias mirrors
+     - tail_supply: 3.4% (fast_cold) to 7.8% (slow_hot) against 2% (schematic), three attempts in
+       doc/failures.md; pending
+   * - R3.2
+     - the all-on word's loss has its own supply and temperature law
+     - high
+     - switch gates pulled to VGON, held by switch_bias so a replica's Ron tracks rsil
+     - switch_bias_tb: bit 13's Ron within +/-1.3% of rsil's law over eight corners, 0.39% over
+       supply (schematic); vgon_headroom 56 mV at slow_cold, 35 mV at the ss-with-bcs crossing
+       (doc/crossings.md)
+   * - R3.3
+     - the k budget left no trip level
+     - high
+     - k per word within 0.95 to 1.05, r <= 1.1
+     - r 0.97 at typical (steps, model); k waits for make hold (pending hold-k)
+   * - R3.4
+     - a Ron loop holds every corner to the worst Ron
+     - medium
+     - tail re-derived: 21 + 31 units of 143 uA at 27 C
+     - R_p 110 to 188 ohm over the corners (steps, model); power 22.9 mW at typical (whole)
+   * - R3.5
+     - VGON ramps during the trim and start-up
+     - high
+     - switch_bias runs whenever IBIAS flows; VBC and the tail line's reference run with EN low
+     - every bench starts from an operating point with VGON settled (VGON takes 180 to 275 ns after
+       IBIAS itself starts, switch_bias_tb)
+   * - R3.6
+     - a word change dumps gate charge on VGON
+     - high
+     - flipped-follower pull-down of 21.6 to 91 mS, 20 pF and a snubber
+     - vgon_bump_tb: 111 to 144 mV bump, back within 1 mV in 5.0 to 7.3 ns (schematic); the
+       vgon_step rows are pending (the bench's 1 mV recovery test fails before the next change)
+   * - R3.7
+     - benches without switch_bias misjudge Ron
+     - medium
+     - switch_bias in every bench that holds the tank
+     - tank_ac, steps, whole, startup include it
+   * - R3.8
+     - the stripe solve is not fed from the tank it models
+     - high
+     - switches read inside core, both sides' currents; tank at three frequencies
+     - solve_check: 3.7 to 11.6 ppm against the 20 ppm row over the four corners (model against
+       schematic, before the switch redesign; rerun in CI)
+   * - R3.9
+     - CI's verdict depends on the machine's load
+     - high
+     - no wall-clock limits; parallel searches; detector bias without EN
+     - CI on a clean clone (README)

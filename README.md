@@ -44,41 +44,39 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pestrip.toml` (CI's sign-off run, every corner
-of the lock: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V -20 C; fast_cold
-ff 1.32 V -20 C). "Schematic" means transistor-level ngspice on the xschem netlists with estimated
-wire loads; "model" means the stripe-network solve fed by schematic runs at that corner. No figure
-comes from an extracted layout: the core is not drawn yet. Last line of the run: SIGNOFF OPEN until
-every row of signoff/pending is closed; only SIGNOFF PASS is signed off.
+Figures from single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`) of this
+design, schematic (transistor-level ngspice on the xschem netlists with estimated wire loads) or
+model (the stripe-network solve fed by schematic runs at that corner). Nothing comes from an
+extracted layout: the core's drawing does not match the present tail DAC and switch array yet.
+Corners: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V -20 C; fast_cold ff
+1.32 V -20 C. CI runs `signoff run` on every corner; its last line is SIGNOFF OPEN until every row
+of signoff/pending is closed, and only SIGNOFF PASS is signed off.
 
-| row | requirement | worst figure (corner) | range over corners | from | status |
-|---|---|---|---|---|---|
-| band_low | all-off word, highest f over 32 tail codes <= 11.98 GHz | 11.784 GHz (fast_cold) | 11.050 to 11.784 | tank_ac, schematic | met |
-| band_high | all-on word, lowest f over 32 tail codes >= 12.15 GHz | 12.293 GHz (slow_hot) | 12.293 to 13.221 | tank_ac, schematic | met |
-| mean_step | mean sorted step in band <= 10 ppm | 6.84 ppm (fast_cold) | 5.87 to 6.84 | steps, model | met |
-| max_step (stretch) | largest sorted step <= 26 ppm | 58.3 ppm (fast_cold) | 32.5 to 58.3 | steps, model | missed (stretch) |
-| swing_min | lowest swing after trim >= 0.4 V | 0.332 V (slow_cold) | 0.332 to 0.588 | whole, schematic | **missed, pending** |
-| swing_max | highest swing after trim <= 0.7 V | 0.683 V (fast_cold) | 0.412 to 0.683 | whole, schematic | met |
-| power | <= 26 mW at typical | 14.07 mW | | whole, schematic | met |
-| function_typ | cover margin >= 0 at typical | 493.7 MHz | | whole, schematic | met |
-| function | cover margin >= 0, every corner | 64.7 MHz (fast_cold) | 64.7 to 493.7 | whole, schematic | met |
-| startup | enable to 90% swing <= 20 ns at slow | 8.47 ns (slow_hot) | 6.33 to 8.47 | startup, schematic | met |
-| trip_mismatch | trip sigma <= 16.67 mV, 40 seeds at slow_cold | 13.27 mV (mean 464.6 mV) | | trip, schematic | met (plan: 11 mV, not met) |
-| model_agree | Verilog-A within 0.5% | not built | | | pending |
-| phase_noise (stretch) | <= -105 dBc/Hz at 1 MHz | not built | | | pending |
-| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | the trim logic's bench and flow | not built | | | pending |
-| tail_settle (own) | VBT within 1% in 1 ns after the largest tail steps | 0.484 ns (slow_hot) | 0.308 to 0.484 | tail_step, schematic | met |
-| rp_word_low (own) | lowest in-band R_p / lower end's >= 0.952 | 1.027 (slow_hot) | 1.027 to 1.084 | steps, model | met |
-| rp_word_high (own) | highest in-band R_p / lower end's <= 1.28 | 1.145 (fast_cold) | 1.052 to 1.145 | steps, model | met |
+| row | requirement | figure (corner) | from | status |
+|---|---|---|---|---|
+| band_low, band_high | all-off <= 11.98 GHz, all-on >= 12.15 GHz | f_off 11.77 GHz (fast_cold), f_on 12.31 GHz (slow_hot), solve | steps (model); tank_ac in CI | met in the solve |
+| mean_step | <= 10 ppm | 6.1 (typical) to 6.8 ppm (fast_cold) | steps, model | met |
+| max_step (stretch) | <= 26 ppm | 34 to 47 ppm | steps, model | missed (stretch) |
+| swing_min, swing_max | 0.4 to 0.7 V after trim | 0.482 to 0.549 V (typical); 0.243 V (slow_cold, all-on word) | whole, schematic | swing_min pending |
+| power | <= 26 mW at typical | 22.9 mW | whole, schematic | met |
+| function_typ, function | cover margin >= 0 | 487 MHz (typical), 223 MHz (slow_cold) | whole, schematic | met where run |
+| startup | <= 20 ns at slow | 13.1 ns (slow_cold, fixed code 20), 11.8 ns (typical) | start-up deck, schematic | see CI |
+| detector_loop | phase margin >= 45 deg | 55 to 65 deg (58.5 typical after the bias change) | det_loop, schematic | met |
+| trip_mismatch | sigma <= 16.67 mV, 40 seeds | see CI | trip, schematic | |
+| model_agree, phase_noise, logic rows | | not built | | pending |
+| tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.4 to 7.8% | tail_supply, schematic | pending |
+| tail_settle (own) | VBT within 1% in 1 ns | 0 ns (typical, slow_cold) | tail_step, schematic | met |
+| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 87.6 deg (typical) | sb_level, sb_loop, schematic | met |
+| solve_error (own) | solve vs AC <= 20 ppm | 3.7 to 11.6 ppm (before the switch redesign) | solve_check, model vs schematic | see CI |
+| word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured: the bench's recovery test fails | vgon_step, schematic | pending |
+| rp_word_low, rp_word_high (own) | in-band R_p / end's 0.952 to 1.28 | 1.03 to 1.12 | steps, model | met |
 
-Other figures of the same run: found codes (all-off / all-on searches, fused = larger) typical
-17 / 16, slow_hot 23 / 24, slow_cold 23 / 24, fast_cold 13 / 6; power 9.5 to 15.3 mW over corners;
-n_in_band 2,060 to 2,400; lc_ratio 1.247 to 1.270; rp_ratio 0.80 (slow_cold) to 1.16 (fast_cold);
-Ron of bit 13 2.93 ohm at slow_hot, Coff of bit 13 284 fF at fast_cold; q2_off (EN low) 12.7 (slow_hot) to 19.0
-(fast_cold), q2_on 13.2 to 23.1; tail_shift_pct, the half-spread of f over the 32 tail codes, 0.22 to
-0.26% (tank_ac, schematic; steps, model). Start-up kick 1.08 mV (startup).
-The tuning curve: doc/plots/steps_density.png (model/plot_steps.py: the network solve at typical,
-model, fed by schematic switch and tank admittances).
+More: found codes 16 / 16 (typical) and 17 / 17 (slow_cold); R_p 110 (slow_hot) to 188 ohm
+(fast_cold); switch_bias's bit-13 Ron within +/-1.3% of rsil's law over eight corners
+(doc/switch_bias.md). The crossings (slow cold at 1.32 V, fast hot at 1.08 V, passives against
+transistors) are in doc/crossings.md: tail_supply misses there too (3.3 to 5.9%), VGON falls to
+35 mV with ss transistors and bcs passives, and bias_tb's VBT check fails at two crossings. The
+review table is doc/design_review.rst; design failures are in doc/failures.md.
 
 ## Set-up and use
 
@@ -93,7 +91,8 @@ line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that 
 
 More targets: `make signoff` (every configuration in signoff/), `make blocks` (the leaf blocks'
 design benches at typical, figures printed), `make fit` (the stripe model's fit, which writes
-spice/stripe_inductor.spice and spice/stripe_params.json), `make plots`.
+spice/stripe_inductor.spice and spice/stripe_params.json), `make plots`, `make crossings`
+(doc/crossings.md), `make hold` (doc/hold.md; not run yet).
 `.ci/run` installs what CI uses, builds everything from source, runs `make test`, prints the
 pending list and runs `signoff run` on signoff/pestrip.toml.
 
