@@ -15,7 +15,14 @@ VVP      := build/rtl/trim_sar.vvp
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
-netlists: $(NETLISTS) build/xschem/switch_bias_open.spice $(VVP)
+netlists: $(NETLISTS) build/xschem/switch_bias_open.spice build/layout/core.spice $(VVP)
+
+# The core as the sign-off simulates and compares it: the hand-written level spice/core.spice with
+# the netlists of its four leaves (gain cell, tail DAC, tank capacitor, switch array).
+CORE_LEAVES := $(addprefix build/xschem/,gain_cell.spice tail_dac.spice tank_cap.spice switch_array.spice)
+build/layout/core.spice: spice/core.spice $(CORE_LEAVES)
+	@mkdir -p build/layout
+	cat $^ > $@
 
 # Leaf cells: xschem netlists each schematic as a .subckt with the kit's symbols.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

@@ -5,7 +5,6 @@
 * parameters c4..c0 (TRIM_WORD, DC).  EN rises at 2 ns.  Inputs come through real source
 * impedances (100 ohm; 50 ohm for the clock) with 50 ps edges; the outputs carry 50 fF per side.
 .include $ROOT/spice/pestrip.spice
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/stripe_inductor.spice
 .include $ROOT/spice/trim_logic.spice
 .param vref=0.169 ctank=1.66p

@@ -6,7 +6,6 @@ tank_ac: the tank's resonance at every tail code, all-off and all-on words, and 
 * (pestrip.q2, in the post script).  One more AC per end word with EN low gives the tank's own Q2: the
 * tail off, switch_bias still on (it runs whenever IBIAS flows), so Ron is the working one.
 * Each sweep is written to z_w<0|1>_<code>.txt for the post script pestrip.post_tank_ac.
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/stripe_inductor.spice
 .param en=1 wv=0 tc=0
 VDD VDD 0 {vdd}

@@ -43,7 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pestrip import characterise  # noqa: E402
-from pestrip.ngspice import Corner  # noqa: E402
+from pestrip.ngspice import Corner, local_netlists  # noqa: E402
 from pestrip.steps import sorted_steps  # noqa: E402
 from pestrip.stripes import N_BITS, Network, StripeModel, spice_text  # noqa: E402
 
@@ -126,10 +126,7 @@ def main():
         print(" ".join(f"{w:.1f}" for w in switch_widths()))
         return
     folder = Path(args.folder)
-    cells = [ROOT / "build/xschem" / f"{c}.spice" for c in characterise.TANK_CELLS + ["switch_array"]]
-    missing = [str(c) for c in cells if not c.exists()]
-    if missing:
-        sys.exit(f"fit_stripes: netlists missing (run make netlists): {missing}")
+    cells = local_netlists()
     corner = Corner.typical(folder, cells)
     switches = characterise.switches(corner)
     tank = characterise.tank(corner)

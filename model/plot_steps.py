@@ -21,13 +21,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pestrip import characterise  # noqa: E402
-from pestrip.ngspice import Corner  # noqa: E402
+from pestrip.ngspice import Corner, local_netlists  # noqa: E402
 from pestrip.steps_bench import BAND, load_model  # noqa: E402
 from pestrip.stripes import N_BITS, Network  # noqa: E402
 
 
 def main():
-    cells = [ROOT / "build/xschem" / f"{c}.spice" for c in characterise.TANK_CELLS + ["switch_array"]]
+    cells = local_netlists()
     corner = Corner.typical(ROOT / "build/plot", cells)
     net = Network(load_model(), characterise.switches(corner), characterise.tank(corner))
     f, rp = net.resonance(np.arange(1 << N_BITS))

@@ -1,7 +1,7 @@
 """Runs a block bench of benches/blocks/ at the typical corner, outside the sign-off.
 
 The block benches are plain decks written as the sign-off runs them (no models, cells by name).
-This gives them the typical corner's models, every leaf cell's schematic netlist and the kit's
+This gives them the typical corner's models, every leaf cell's schematic netlist, the core's and the kit's
 standard cells, runs ngspice in build/blocks/NAME and prints the figures that the bench printed.
 Usage: python3 -m pestrip.block_bench NAME [NAME ...]   (make blocks runs them all)
 """
@@ -16,7 +16,9 @@ def main(names: list[str]) -> int:
     if not names:
         print(__doc__, file=sys.stderr)
         return 2
-    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+    # the leaves, then the core (its file repeats its four leaves, identical: ngspice keeps the
+    # first definition and warns)
+    cells = sorted((ROOT / "build/xschem").glob("*.spice")) + [ROOT / "build/layout/core.spice"]
     if not cells:
         print("block_bench: no netlists in build/xschem (run make netlists)", file=sys.stderr)
         return 1

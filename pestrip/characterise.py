@@ -25,10 +25,9 @@ def _words(value: str) -> str:
     return "\n".join(f"VW{b} W{b} 0 {value.replace('BIT', str(b))}" for b in range(N_BITS))
 
 
-def switches(corner: Corner, core: str = "spice/core.spice") -> Switches:
+def switches(corner: Corner) -> Switches:
     """Each switch's series admittance on and off, read inside core with its leads' loads: P and
     N held at VDD, EN low, every a[b]-b[b] driven in antiphase about VDD."""
-    from .ngspice import ROOT
     drives = "\n".join(f"VA{b} a{b} 0 dc {{vdd}} ac 0.5\nVB{b} b{b} 0 dc {{vdd}} ac 0.5 180"
                        for b in range(N_BITS))
     code = "\n".join(f"VTC{k} TC{k} 0 0" for k in range(5))
@@ -43,7 +42,6 @@ def switches(corner: Corner, core: str = "spice/core.spice") -> Switches:
         return "\n".join(lines)
 
     body = f"""
-.include {ROOT / core}
 VDD VDD 0 {{vdd}}
 VPP P 0 {{vdd}}
 VNN N 0 {{vdd}}
@@ -74,9 +72,8 @@ ac lin 1 {F_CHAR:g} {F_CHAR:g}
         raise RuntimeError(f"switch characterisation printed no {missing}") from None
 
 
-# Cells whose netlists the tank's admittance needs, beside spice/core.spice.
-TANK_CELLS = ["gain_cell", "tail_dac", "tank_cap", "bias", "switch_bias", "cml_buffer",
-              "peak_detector"]
+# Cells whose netlists the tank's admittance needs (core is the schematic or the extraction).
+TANK_CELLS = ["core", "bias", "switch_bias", "cml_buffer", "peak_detector"]
 TANK_CODE = 16  # tail code at which the running core's capacitance is read
 
 
@@ -88,15 +85,12 @@ def _core_instance() -> str:
     return f"XCORE P N {a} {bb} {w} VBT VBC VGON EN {tc} VDD 0 core"
 
 
-def surroundings(core: str = "spice/core.spice", en: str = "{en*vdd}",
-                 words: str = "0") -> str:
+def surroundings(en: str = "{en*vdd}", words: str = "0") -> str:
     """The tank's neighbours as pestrip has them: core (tail code TANK_CODE), bias, the buffer
     with the doubler's 50 fF per side and the detector; EN from the parameter en, each word pin
     at `words` (an expression)."""
-    from .ngspice import ROOT
     code = "\n".join(f"VTC{k} TC{k} 0 {{{(TANK_CODE >> k) & 1}*vdd}}" for k in range(5))
     return f"""
-.include {ROOT / core}
 .param en=1
 VDD VDD 0 {{vdd}}
 VEN ENS 0 {en}
@@ -120,7 +114,7 @@ XDET P N VREF DET REF_DET VBD VDD 0 peak_detector
 TANK_FREQS = (11.0e9, 12.0e9, 13.0e9)  # Hz: the tank is read here, the middle one first
 
 
-def tank(corner: Corner, core: str = "spice/core.spice") -> Tank:
+def tank(corner: Corner) -> Tank:
     """C from the running core (EN high, tail code TANK_CODE) and G with EN low, at each of
     TANK_FREQS."""
     ties = "\n".join(f"VTA{b} a{b} VDD 0\nVTB{b} b{b} VDD 0" for b in range(N_BITS))
@@ -135,7 +129,7 @@ def tank(corner: Corner, core: str = "spice/core.spice") -> Tank:
                 out.append(f"let g{i} = real(-i(VP))")
                 out.append(f'echo "g_{state}_{i} = $&g{i}"')
         return "\n".join(out)
-    body = f"""{surroundings(core)}
+    body = f"""{surroundings()}
 {ties}
 VP P 0 dc {{vdd}} ac 0.5
 VN N 0 dc {{vdd}} ac 0.5 180

@@ -20,7 +20,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from .ngspice import ROOT
+from .ngspice import CORE_LEAVES, ROOT
 
 CROSSINGS = [
     ("ss_cold_hv", "ss", 1.32, -20, "wcs"),
@@ -54,8 +54,15 @@ hbt = "{r}"
 name = "{b}"
 deck = "benches/blocks/{b}.sp"
 """ for b in BLOCK_DECKS)
+    # the block decks instantiate the core's leaves by name: their netlists as cells of their own
+    # (where the core's schematic also holds them, ngspice keeps the first and warns)
+    leaves = "".join(f"""
+[[cell]]
+name = "{c}"
+schematic = "build/xschem/{c}.spice"
+""" for c in CORE_LEAVES)
     return (text.rstrip() + "\n\n# The crossings (pestrip.crossings), added to the project's "
-            "configuration.\n" + corners + benches)
+            "configuration.\n" + corners + leaves + benches)
 
 
 def sim(bench: str, corner: str) -> tuple[str, str, int, str]:

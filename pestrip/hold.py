@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise
-from .ngspice import ROOT, Corner, deck_body, run
+from .ngspice import ROOT, Corner, deck_body, local_netlists, run
 from .steps_bench import load_model, rp_extreme_words
 from .stripes import N_BITS, Network
 from .trimmed import TESTER_TEMP, TESTER_VDD, decode, fused, run_side_by_side
@@ -37,10 +37,7 @@ T_FIRST = 4e-9               # the first word's slot starts after EN (2 ns) and 
 
 
 def cells() -> list[Path]:
-    found = sorted((ROOT / "build/xschem").glob("*.spice"))
-    if not found:
-        raise RuntimeError("no netlists in build/xschem (run make netlists)")
-    return found
+    return local_netlists()
 
 
 def words_deck(words: list[int]) -> str:

@@ -78,6 +78,22 @@ class Corner:
         return cls(name, vdd, temp, header, netlist, folder)
 
 
+# The core as the make targets outside the sign-off simulate it: the hand-written level with its
+# four leaves (make netlists writes it).
+CORE_NETLIST = ROOT / "build/layout/core.spice"
+CORE_LEAVES = ("gain_cell", "tail_dac", "tank_cap", "switch_array")
+
+
+def local_netlists() -> list[Path]:
+    """Every cell's netlist for a run outside the sign-off: the xschem leaves that are not inside
+    the core, then the core.  Fails when make netlists has not run."""
+    leaves = [p for p in sorted((ROOT / "build/xschem").glob("*.spice"))
+              if p.stem not in CORE_LEAVES]
+    if not leaves or not CORE_NETLIST.exists():
+        raise RuntimeError("netlists missing in build/xschem or build/layout (run make netlists)")
+    return leaves + [CORE_NETLIST]
+
+
 def at_tester(corner: Corner, vdd: float = 1.2, temp: float = 27.0) -> Corner:
     """The same process (and mismatch draw) at the tester's supply and temperature.
 

@@ -26,7 +26,7 @@ WORDS = [0x0000, 0x0001, 0x0080, 0x0400, 0x1000, 0x2000, 0x1FFF, 0x1555, 0x2AAA,
 SWEEP = (10.5e9, 13.8e9, 3301)  # Hz: 1 MHz between points; the crossing is interpolated
 
 
-def deck(core: str = "spice/core.spice") -> str:
+def deck() -> str:
     ports = " ".join(f"a{b}" for b in reversed(range(14))) + " " + \
         " ".join(f"b{b}" for b in reversed(range(14)))
     runs = []
@@ -47,7 +47,7 @@ print f_ac_{i}
     return f"""
 .param wd = 0
 .func wbit(w, k) = floor(w / 2^k) - 2 * floor(w / 2^(k + 1))
-{surroundings(core, words="{vdd*wbit(wd, BIT)}")}
+{surroundings(words="{vdd*wbit(wd, BIT)}")}
 .include $ROOT/spice/stripe_inductor.spice
 XL P N VDD {ports} stripe_inductor
 IAC N P dc 0 ac 1

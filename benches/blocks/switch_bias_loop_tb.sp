@@ -1,9 +1,9 @@
 switch_bias loop bench: the Ron loop opened at the replica's gate; VGON's pull-down conductance
 * switch_bias_open is switch_bias's own netlist with the replica's gate brought out as VGR (make netlists derives it).
 * VGON drives VGR through 1 kH (the loop closed at DC, open at AC) and VGR is driven from an AC source through 1 F:
-* loop gain T = -V(VGON)/V(VGR). VGON carries switch_array with bit 13 on (W through 100 ohm), stripe terminals at VDD.
+* loop gain T = -V(VGON)/V(VGR). VGON carries the core's switch array with bit 13 on (W through 100 ohm), stripe terminals at VDD.
 * VBS: a w=4u l=1u diode fed by the bench PTAT current (100 uA at 27 C) through 1 Meg.
-* A second, closed copy (switch_bias) with its own switch_array gives VGON's conductance, Re(I/V) for an AC current
+* A second, closed copy (switch_bias) with its own core gives VGON's conductance, Re(I/V) for an AC current
 * into VGON, at 10 MHz and 100 MHz (sb_g10_ms, sb_g100_ms).
 * Prints sb_loop_gain_db (at 1 kHz), sb_ugf_mhz, sb_pm_deg.
 vdd vdd 0 {vdd}
@@ -42,10 +42,19 @@ vw12 ws12 0 0
 rw12 ws12 w12 100
 vw13 ws13 0 {vdd}
 rw13 ws13 w13 100
-xs w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vgon vdd 0 switch_array
+* the cores hold the switches: P and N at the supply, EN low (tail off), tail codes and bias lines at VSS
+ven en 0 0
+vbt vbt 0 0
+vbc vbc 0 0
+vtc0 tc0 0 0
+vtc1 tc1 0 0
+vtc2 tc2 0 0
+vtc3 tc3 0 0
+vtc4 tc4 0 0
+xcore vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vbt vbc vgon en tc4 tc3 tc2 tc1 tc0 vdd 0 core
 xc vbs vgonc vdd 0 switch_bias
 iz 0 vgonc dc 0 ac 1
-xsc w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vgonc vdd 0 switch_array
+xcorec vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vbt vbc vgonc en tc4 tc3 tc2 tc1 tc0 vdd 0 core
 .control
 set num_threads=1
 ac dec 40 1k 3g

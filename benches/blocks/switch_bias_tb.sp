@@ -1,5 +1,5 @@
 switch_bias bench: VGON, the replica's Ron, bit 13's Ron at 12 GHz, supply current, settling from power-up
-* switch_bias drives switch_array's VGON. VBS is the gate of a diode-connected sg13_lv_nmos w=4u l=1u fed by a bench
+* switch_bias drives the switch array's VGON inside core. VBS is the gate of a diode-connected sg13_lv_nmos w=4u l=1u fed by a bench
 * PTAT current (100 uA at 27 C) through 1 Meg, as the bias block will feed it. The current turns on at 1 ns (0.1 ns
 * ramp); the operating point before it is the unpowered state. W13 is high (bit 13 on), the other bits off, each word
 * pin through 100 ohm. Every stripe terminal sits at VDD; a13 and b13 carry the AC drive in antiphase (0.5 V each) for
@@ -70,7 +70,18 @@ vw13 ws13 0 {vdd}
 rw13 ws13 w13 100
 va13 a13 0 dc {vdd} ac 0.5
 vb13 b13 0 dc {vdd} ac 0.5 180
-xs w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vgon vdd 0 switch_array
+* the core holds the switches: P and N at the supply, EN low (tail off), tail codes and bias lines at VSS
+vpp p vdd 0
+vnn n vdd 0
+ven en 0 0
+vbt vbt 0 0
+vbc vbc 0 0
+vtc0 tc0 0 0
+vtc1 tc1 0 0
+vtc2 tc2 0 0
+vtc3 tc3 0 0
+vtc4 tc4 0 0
+xcore p n a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vbt vbc vgon en tc4 tc3 tc2 tc1 tc0 vdd 0 core
 .control
 set num_threads=1
 * power-up: the bias current turns on at 1 ns

@@ -1,5 +1,6 @@
 tail_step bench: VBT settling and tail current error after the largest tail-code steps
-* bias + tail_dac + gain_cell + tank_cap on the same stand-in tank as the gain_cell bench (bench
+* bias + core (its tail DAC, gain cell and tank capacitor; words low, stripe terminals at the supply)
+* on the same stand-in tank as the gain_cell bench (bench
 * elements, not IP). TC comes from kit standard-cell buffers (sg13g2_buf_1, transistor level), each fed
 * through 100 Ohm from a 20 ps edge. Code sequence: 15 from EN, then 16 at 20 ns, 15 at 30 ns,
 * 0 at 40 ns, 31 at 50 ns, 0 at 60 ns; each level holds 10 ns, the last 1 ns of it is the final value.
@@ -33,15 +34,30 @@ xb1 tc1 a1 vdd 0 sg13g2_buf_1
 xb0 tc0 a0 vdd 0 sg13g2_buf_1
 
 xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
-xdac vbt vbc tail_m en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
-vtail tail tail_m 0
-xgc p n tail 0 gain_cell
-xtc p n 0 tank_cap
+* the switches are off (words low): their drivers' low rail VGON is held at VSS
+vgon vgon 0 0
+vw0 w0 0 0
+vw1 w1 0 0
+vw2 w2 0 0
+vw3 w3 0 0
+vw4 w4 0 0
+vw5 w5 0 0
+vw6 w6 0 0
+vw7 w7 0 0
+vw8 w8 0 0
+vw9 w9 0 0
+vw10 w10 0 0
+vw11 w11 0 0
+vw12 w12 0 0
+vw13 w13 0 0
+xcore p n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vbt vbc vgon en tc4 tc3 tc2 tc1 tc0 vdd 0 core
+* the tail current is the supply current of the two inductors (their differential parts cancel)
+btail tailsum 0 V = i(lt1) + i(lt2)
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vbt) v(vbc) v(vbb) v(vbd) i(vtail)
+save v(vbt) v(vbc) v(vbb) v(vbd) v(tailsum)
 tran 1p 70n 0 1p
 let worst = 0
 let ierr_worst = 0
@@ -63,8 +79,8 @@ foreach st 20 30 40 50 60
   meas tran vfin avg v(vbt) from=$&ta to=$&tf
   meas tran vmax max v(vbt) from=$&ta to=$&tf
   meas tran vmin min v(vbt) from=$&ta to=$&tf
-  meas tran ifin avg i(vtail) from=$&ta to=$&tf
-  meas tran i1 avg i(vtail) from=$&tb to=$&tc
+  meas tran ifin avg v(tailsum) from=$&ta to=$&tf
+  meas tran i1 avg v(tailsum) from=$&tb to=$&tc
   if (vfin < 0) or (ifin < 0) or (i1 < 0)
     echo "measurement failed at $st ns"
     quit 1

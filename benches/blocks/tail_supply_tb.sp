@@ -1,5 +1,5 @@
 tail_supply bench: the tail current against the supply, codes 0, 16 and 31
-* bias + tail_dac into the gain cell, with P and N held at the supply through 1 ohm each (the tank's
+* bias + core (its tail DAC into its gain cell; words low, stripe terminals at the supply), with P and N held at the supply through 1 ohm each (the tank's
 * DC state: the inductor's centre tap is VDD), so TAIL sits where the pair puts it.  IBIAS PTAT
 * (100 uA at 27 C) behind 1 Meg from the supply; EN high behind 100 ohm; TC from the supply or VSS
 * through 100 ohm.  The process and temperature are the corner's; the supply is set to 1.08, 1.20 and
@@ -24,8 +24,23 @@ vt2 t2 0 {vs*bit(code, 2)}
 vt1 t1 0 {vs*bit(code, 1)}
 vt0 t0 0 {vs*bit(code, 0)}
 xbias ibias en vbt vbc vbb vbd vbs vdd 0 bias
-xdac vbt vbc tail en tc4 tc3 tc2 tc1 tc0 vdd 0 tail_dac
-xgc p n tail 0 gain_cell
+* the switches are off (words low): their drivers' low rail VGON is held at VSS
+vgon vgon 0 0
+vw0 w0 0 0
+vw1 w1 0 0
+vw2 w2 0 0
+vw3 w3 0 0
+vw4 w4 0 0
+vw5 w5 0 0
+vw6 w6 0 0
+vw7 w7 0 0
+vw8 w8 0 0
+vw9 w9 0 0
+vw10 w10 0 0
+vw11 w11 0 0
+vw12 w12 0 0
+vw13 w13 0 0
+xcore p n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vbt vbc vgon en tc4 tc3 tc2 tc1 tc0 vdd 0 core
 rp vdd p 1
 rn vdd n 1
 
@@ -58,7 +73,7 @@ foreach c 0 16 31
       set worst = "$&dev"
     end
     if $v = 1.08
-      let vt = v(tail)
+      let vt = v(xcore.tail)
       echo "tail_v_c$c = $&vt"
     end
   end
