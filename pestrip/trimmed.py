@@ -51,12 +51,17 @@ def fused(found: tuple[int, int]) -> int:
     return max(found)
 
 
-def run_with_code(corner: Corner, name: str, code: int, params: str = "") -> None:
-    """Runs benches/<name>.sp at the corner with TRIM_WORD = code (and more .param text)."""
+def code_params(code: int, params: str = "") -> str:
+    """The .param line that sets TRIM_WORD = code (c4..c0), with more parameters."""
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} out of range")
     bits = " ".join(f"c{k}={(code >> k) & 1}" for k in range(5))
-    body = f".param {bits} {params}\n" + deck_body(ROOT / f"benches/{name}.sp")
+    return f".param {bits} {params}\n"
+
+
+def run_with_code(corner: Corner, name: str, code: int, params: str = "") -> None:
+    """Runs benches/<name>.sp at the corner with TRIM_WORD = code (and more .param text)."""
+    body = code_params(code, params) + deck_body(ROOT / f"benches/{name}.sp")
     run(corner, name, body, expect_values=False)
 
 

@@ -8,7 +8,10 @@ trip_swing_mv, trip_step_k and trip_settle_ns as the deck does, and
   trip_dev_mv      |trip_swing_mv - trip_nominal_mv|, the deviation that the specification's
                    50 mV bounds in every one of the 40 samples
 Outside a sample (no mismatch section in the header) it runs the deck once and prints no
-deviation.
+deviation.  The run without mismatch starts its staircase at NOMINAL_ALO, 6 steps under the
+nominal trip at slow_cold (about 0.466 V), not at the deck's 0.410 V: it needs no room for the
+sample's spread, and stops at the trip about seven steps sooner.  A trip at or under that bottom
+fails the deck's own check (DEC high at the first judged step).
 """
 from __future__ import annotations
 
@@ -17,6 +20,8 @@ import sys
 
 from .ngspice import ROOT, Corner, deck_body, run, run_side_by_side
 
+NOMINAL_ALO = 0.442  # V, differential peak: the run without mismatch starts here
+_ALO = re.compile(r"^\.param alo = \S+$", re.M)
 _MISMATCH = re.compile(r"^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
 
 
@@ -41,7 +46,11 @@ def main() -> int:
         header.write_text(nominal_header(text))
         plain = Corner(f"{corner.name}@nominal", corner.vdd, corner.temp, header,
                        corner.netlist, corner.folder)
-        v, nominal = run_side_by_side([(corner, "trip", body), (plain, "trip_nominal", body)])
+        nominal_body, n = _ALO.subn(f".param alo = {NOMINAL_ALO}", body)
+        if n != 1:
+            raise RuntimeError("benches/trip.sp: the line '.param alo = ...' was not found once")
+        v, nominal = run_side_by_side([(corner, "trip", body),
+                                       (plain, "trip_nominal", nominal_body)])
     for key in ("trip_swing_mv", "trip_step_k", "trip_settle_ns"):
         if key not in v:
             raise RuntimeError(f"trip printed no {key}")

@@ -1,16 +1,15 @@
 """The bench whole: pestrip trimmed as the tester trims it, then four words at the corner.
 
-A command bench (pestrip.trimmed): the trim at 1.2 V and 27 C on the corner's process, then
-benches/whole.sp at the corner's supply and temperature with the larger FOUND.  It reads whole.txt (v(P)-v(N), v(OUTP)-v(OUTN) and the supply current of the second transient,
-from 14 ns) in $SIGNOFF_DIR.  Windows: the all-on word 16..26 ns, the all-off word 36..46 ns, the
-in-band words of lowest and highest R_p at this corner (wd3, wd4, from the stripe solve at the
-corner, printed) 56..66 and 76..86 ns, all with TRIM_WORD = the larger
-FOUND of the trim at 1.2 V and 27 C (see benches/whole.sp).  Prints
+A command bench: the trim at 1.2 V and 27 C on the corner's process (pestrip.trimmed), then
+benches/whole.sp at the corner's supply and temperature with the larger FOUND: one run from EN with
+the all-on word (window 22..30 ns), the all-off word (35..41 ns) and the in-band words of lowest and
+highest R_p at this corner (from the stripe solve at the corner, printed as wd3 and wd4; 46..52 and
+57..63 ns), each window 5 ns after its word change.  It reads whole.txt.  Prints
   swing_min_v, swing_max_v   the lowest and highest differential tank swing, peak, of the four
                              words (the two end words and the in-band extremes of R_p)
   cover_margin_mhz           min(f_on - 12.15 GHz, 11.98 GHz - f_off), at the doubler input
-  power_mw                   the larger supply power of the two windows
-  settle_pct                 the larger change of swing between the two halves of a window
+  power_mw                   the largest supply power of the four windows
+  settle_pct                 the largest change of swing between the two halves of a window
 and each word's swing and frequency, and found_off, found_on and found (the fused code).
 """
 from __future__ import annotations
@@ -25,8 +24,8 @@ from .trimmed import bench
 from .wave import frequency, peak_swing, read_wrdata
 
 BAND = (11.98e9, 12.15e9)
-WINDOWS = {"on": (16e-9, 26e-9), "off": (36e-9, 46e-9),
-           "rp_low": (56e-9, 66e-9), "rp_high": (76e-9, 86e-9)}
+WINDOWS = {"on": (22e-9, 30e-9), "off": (35e-9, 41e-9),
+           "rp_low": (46e-9, 52e-9), "rp_high": (57e-9, 63e-9)}
 
 
 def measure(folder: Path, vdd: float) -> dict[str, float]:
