@@ -15,7 +15,9 @@ ngspice gives there,
 
     f(all off) = F_OFF   and   f(all on) = F_ON,
 
-i.e. the L.C products of the two end words, not L alone (switching moves C as well as L).
+i.e. the L.C products of the two end words, not L alone (switching moves C as well as L).  The
+admittances are read at the tank's DC level (pestrip.characterise), which the fixed stripes'
+resistance sets, so the fit reads them again with its own result until that level stands.
 F_OFF and F_ON centre the band 11.98 to 12.15 GHz in the tuning range with an all-on / all-off
 L.C ratio of 1.26 (the plan's window is 1.247 to 1.278).
 
@@ -75,11 +77,14 @@ def switch_widths() -> np.ndarray:
     return W_13 * current / current[-1]
 
 
-def build(l_main, red, switches, tank):
+def stated(l_main, red):
     lo = own_paths()
-    model = StripeModel(l_main=l_main, l_fixed=L_F, delta=np.sqrt(weights() * red * l_main * lo),
-                        l_own=lo, q_stripe=Q_STRIPE)
-    return Network(model, switches, tank)
+    return StripeModel(l_main=l_main, l_fixed=L_F, delta=np.sqrt(weights() * red * l_main * lo),
+                       l_own=lo, q_stripe=Q_STRIPE)
+
+
+def build(l_main, red, switches, tank):
+    return Network(stated(l_main, red), switches, tank)
 
 
 def end_points(l_main, red, switches, tank):
@@ -128,9 +133,18 @@ def main():
     folder = Path(args.folder)
     cells = local_netlists()
     corner = Corner.typical(folder, cells)
-    switches = characterise.switches(corner)
-    tank = characterise.tank(corner)
-    l_main, red = fit(switches, tank)
+    # The admittances are read at the tank's DC level, which the fixed stripes' resistance sets
+    # (StripeModel.r_tap, through L_m): read with the first guess, fit, and read again with the
+    # fitted model until its tap resistance stands within 0.1%.
+    l_main, red = 130e-12, 0.13
+    for _ in range(4):
+        model = stated(l_main, red)
+        switches, tank = characterise.admittances(corner, model)
+        l_main, red = fit(switches, tank)
+        if abs(stated(l_main, red).r_tap(27.0) / model.r_tap(27.0) - 1) < 1e-3:
+            break
+    else:
+        raise RuntimeError("the tank's DC level did not settle over the fit's passes")
     net = build(l_main, red, switches, tank)
     f, rp = net.resonance(np.arange(1 << N_BITS))
     src = "model/fit_stripes.py from the typical corner's ngspice runs"
@@ -140,7 +154,8 @@ def main():
         "l_main": net.model.l_main, "l_fixed": net.model.l_fixed,
         "delta": [float(x) for x in net.model.delta], "l_own": [float(x) for x in net.model.l_own],
         "q_stripe": net.model.q_stripe, "f_q": net.model.f_q, "tc": net.model.tc,
-        "fit": {"f_off": F_OFF, "f_on": F_ON, "tank_c": tank.c, "tank_g": tank.g, "red": red},
+        "fit": {"f_off": F_OFF, "f_on": F_ON, "tank_c": tank.c, "tank_g": tank.g,
+                "tank_v_dc": tank.v_dc, "red": red},
     }
     (ROOT / "spice/stripe_params.json").write_text(json.dumps(params, indent=1) + "\n")
     inband = np.flatnonzero((f >= BAND[0]) & (f <= BAND[1]))

@@ -29,7 +29,8 @@ from pestrip.stripes import N_BITS, Network  # noqa: E402
 def main():
     cells = local_netlists()
     corner = Corner.typical(ROOT / "build/plot", cells)
-    net = Network(load_model(), characterise.switches(corner), characterise.tank(corner))
+    model = load_model()
+    net = Network(model, *characterise.admittances(corner, model), temp_c=corner.temp)
     f, rp = net.resonance(np.arange(1 << N_BITS))
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     bins = np.linspace(f.min(), f.max(), 81) / 1e9

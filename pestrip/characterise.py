@@ -1,23 +1,40 @@
 """Block simulations that give the stripe network its switch and tank admittances at a corner.
 
-switches(): the transistor-level switch array inside core, with the loads of its 28 leads (the
-estimated wire loads, or the drawn core's extraction), driven from the word pins at CMOS levels.
-Each switch's break a[b]-b[b] is driven in antiphase about VDD, as the tank's differential mode
-drives it, so the admittance read is the one in series with the stripe: Y = I_a / (V_a - V_b), the
-direct path plus half of each side's shunt to AC ground.
+Both are read at the tank's DC level: P, N and every break sit below VDD by half the running
+tail current times the fixed stripes' resistance from the centre tap (StripeModel.r_tap), as they
+do in the oscillator and in the AC bench of the whole tank.  That level sets the on switches'
+Vsg, and so their Ron: at slow_hot (ss, 1.08 V, 85 C) 0.8 mV less Vsg raises Ron by about 0.2%,
+which moved the all-on word by about 27 ppm when the switches were read at VDD.
 
 tank(): the admittance across P-N of everything on the tank but the inductor and the switches,
 C from the running core (EN high, tail at mid code, its own bias) and G with EN low (the tank's own
-loss, without the gain cell's negative conductance).
+loss, without the gain cell's negative conductance); it finds the DC level first.
+
+switches(): the transistor-level switch array inside core, with the loads of its 28 leads (the
+estimated wire loads, or the drawn core's extraction), driven from the word pins at CMOS levels.
+Each switch's break a[b]-b[b] is driven in antiphase about the tank's DC level, as the tank's
+differential mode drives it, so the admittance read is the one in series with the stripe: the
+mean of the currents into its two sides over V_a - V_b, the direct path plus half of each side's
+shunt to AC ground.
+
+Both are read at F_POINTS (11, 12 and 13 GHz), and the solve takes the parabola through them: the
+words resonate from about 11.0 to 12.8 GHz over the corners.
+
+admittances(): the two in order, as the benches and the fit take them.
 """
 from __future__ import annotations
+
+from pathlib import Path
 
 import numpy as np
 
 from .ngspice import Corner, run
-from .stripes import N_BITS, Switches, Tank
+from .stripes import N_BITS, StripeModel, Switches, Tank
+from .wave import read_wrdata
 
-F_CHAR = 12e9  # Hz, where the admittances are read
+F_POINTS = (11.0e9, 12.0e9, 13.0e9)  # Hz: switches and tank are read here
+F_CHAR = 12e9  # Hz, the design frequency: the single figures (Ron, C_off, tank C) are read here
+TANK_FREQS = F_POINTS
 
 
 def _words(value: str) -> str:
@@ -25,26 +42,43 @@ def _words(value: str) -> str:
     return "\n".join(f"VW{b} W{b} 0 {value.replace('BIT', str(b))}" for b in range(N_BITS))
 
 
-def switches(corner: Corner) -> Switches:
-    """Each switch's series admittance on and off, read inside core with its leads' loads: P and
-    N held at VDD, EN low, every a[b]-b[b] driven in antiphase about VDD."""
-    drives = "\n".join(f"VA{b} a{b} 0 dc {{vdd}} ac 0.5\nVB{b} b{b} 0 dc {{vdd}} ac 0.5 180"
+def _ac_points() -> str:
+    lo, hi, n = F_POINTS[0], F_POINTS[-1], len(F_POINTS)
+    return f"ac lin {n} {lo:g} {hi:g}"
+
+
+def _read_points(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """A wrdata file of complex vectors over F_POINTS; fails unless it holds those frequencies."""
+    try:
+        d = read_wrdata(path, names, scale="frequency", complex_values=True)
+    except ValueError as err:
+        raise RuntimeError(f"characterisation: {err}") from None
+    if d["frequency"].shape != (len(F_POINTS),) or \
+            not np.allclose(d["frequency"], F_POINTS, rtol=1e-9, atol=0):
+        raise RuntimeError(f"characterisation: {path} is not at {F_POINTS} Hz")
+    return d
+
+
+def switches(corner: Corner, v_dc: float) -> Switches:
+    """Each switch's series admittance on and off at F_POINTS, read inside core with its leads'
+    loads: P, N and every break at the tank's DC level v_dc (from tank()), EN low, every
+    a[b]-b[b] driven in antiphase about that level.  Writes switches_on.txt and
+    switches_off.txt (wrdata, y0 .. y13) in the corner's folder."""
+    drives = "\n".join(f"VA{b} a{b} TK dc 0 ac 0.5\nVB{b} b{b} TK dc 0 ac 0.5 180"
                        for b in range(N_BITS))
     code = "\n".join(f"VTC{k} TC{k} 0 0" for k in range(5))
+    ys = " ".join(f"y{b}" for b in range(N_BITS))
     def block(state: str) -> str:
-        lines = []
-        for b in range(N_BITS):
-            lines.append(f"let y{b} = (i(VB{b}) - i(VA{b}))/2")
-            lines.append(f"let re{b} = real(y{b})")
-            lines.append(f"let im{b} = imag(y{b})/(2*pi*{F_CHAR:g})")
-            lines.append(f"echo \"g_{state}_{b} = $&re{b}\"")
-            lines.append(f"echo \"c_{state}_{b} = $&im{b}\"")
+        lines = [f"let y{b} = (i(VB{b}) - i(VA{b}))/2" for b in range(N_BITS)]
+        lines.append(f"wrdata switches_{state}.txt {ys}")
         return "\n".join(lines)
 
     body = f"""
 VDD VDD 0 {{vdd}}
-VPP P 0 {{vdd}}
-VNN N 0 {{vdd}}
+* the tank's DC level, below VDD by the tail current's drop in the fixed stripes
+VTK TK 0 {v_dc:.9g}
+VPP P TK 0
+VNN N TK 0
 VEN EN 0 0
 * the switches' on-level from switch_bias, biased as in pestrip (it runs with EN low)
 BIB VDD IBIAS I = 100u*(temper+273.15)/300.15
@@ -57,19 +91,31 @@ XSB VBS VGON VDD 0 switch_bias
 {_core_instance()}
 .control
 set num_threads=1
-ac lin 1 {F_CHAR:g} {F_CHAR:g}
+set numdgt=12
+{_ac_points()}
 {block('on')}
 {''.join(f'alter VW{b} dc 0' + chr(10) for b in range(N_BITS))}
-ac lin 1 {F_CHAR:g} {F_CHAR:g}
+{_ac_points()}
 {block('off')}
 .endc
 """
-    v = run(corner, "switches", body)
-    get = lambda kind: np.array([v[f"{kind}_{b}"] for b in range(N_BITS)])
-    try:
-        return Switches(get("g_on"), get("c_on"), np.maximum(get("g_off"), 1e-12), get("c_off"))
-    except KeyError as missing:
-        raise RuntimeError(f"switch characterisation printed no {missing}") from None
+    run(corner, "switches", body, expect_values=False)
+    return switches_from(corner.folder)
+
+
+def switches_from(folder: Path) -> Switches:
+    """The switches from the switch deck's files: G = Re y, C = Im y / w at each of F_POINTS."""
+    names = [f"y{b}" for b in range(N_BITS)]
+    w = 2 * np.pi * np.asarray(F_POINTS)[:, None]
+    pts = {}
+    for state in ("on", "off"):
+        d = _read_points(Path(folder) / f"switches_{state}.txt", names)
+        y = np.stack([d[n] for n in names], axis=1)              # (points, 14)
+        pts[f"g_{state}"], pts[f"c_{state}"] = y.real, y.imag / w
+    pts["g_off"] = np.maximum(pts["g_off"], 1e-12)
+    mid = F_POINTS.index(F_CHAR)
+    return Switches(*(pts[kind][mid] for kind in Switches.QUANTITIES), f_points=F_POINTS,
+                    **{f"{kind}_points": pts[kind] for kind in Switches.QUANTITIES})
 
 
 # Cells whose netlists the tank's admittance needs (core is the schematic or the extraction).
@@ -111,41 +157,65 @@ XDET P N VREF DET REF_DET VBD VDD 0 peak_detector
 """
 
 
-TANK_FREQS = (11.0e9, 12.0e9, 13.0e9)  # Hz: the tank is read here, the middle one first
-
-
-def tank(corner: Corner) -> Tank:
-    """C from the running core (EN high, tail code TANK_CODE) and G with EN low, at each of
-    TANK_FREQS."""
-    ties = "\n".join(f"VTA{b} a{b} VDD 0\nVTB{b} b{b} VDD 0" for b in range(N_BITS))
-    def reads(state: str, what: str) -> str:
-        out = []
-        for i, f in enumerate(TANK_FREQS):
-            out.append(f"ac lin 1 {f:g} {f:g}")
-            if "c" in what:
-                out.append(f"let c{i} = imag(-i(VP))/(2*pi*{f:g})")
-                out.append(f'echo "c_{state}_{i} = $&c{i}"')
-            if "g" in what:
-                out.append(f"let g{i} = real(-i(VP))")
-                out.append(f'echo "g_{state}_{i} = $&g{i}"')
-        return "\n".join(out)
+def tank(corner: Corner, model: StripeModel) -> Tank:
+    """C from the running core (EN high, tail code TANK_CODE) at the tank's DC level and G with EN
+    low (no tail current: at VDD), at each of F_POINTS.  The DC level is found first: P and N
+    held by sources on a node TK, the current that the running core draws from each side read
+    at the operating point, and TK set to VDD less that current times model.r_tap at the
+    corner's temperature (twice, the second time at the new level)."""
+    r_tap = model.r_tap(corner.temp)
+    ties = "\n".join(f"VTA{b} a{b} TK 0\nVTB{b} b{b} TK 0" for b in range(N_BITS))
+    level = f"""op
+let i_side = -(i(VP) + i(VN))/2
+let v_tk = v(vdd) - i_side * {r_tap:.9g}
+alter VTK dc = v_tk"""
     body = f"""{surroundings()}
+* the tank's DC level on TK: VDD less the tail current's drop in the fixed stripes
+VTK TK 0 {{vdd}}
 {ties}
-VP P 0 dc {{vdd}} ac 0.5
-VN N 0 dc {{vdd}} ac 0.5 180
+VP P TK dc 0 ac 0.5
+VN N TK dc 0 ac 0.5 180
 .control
 set num_threads=1
-{reads('run', 'c')}
+set numdgt=12
+{level}
+{level}
+op
+let v_dc = v(tk)
+let i_tail_dc = -(i(VP) + i(VN))
+print v_dc
+print i_tail_dc
+{_ac_points()}
+let y = -i(VP)
+wrdata tank_run.txt y
 alterparam en=0
 reset
-{reads('idle', 'gc')}
+{_ac_points()}
+let y = -i(VP)
+wrdata tank_idle.txt y
 .endc
 """
     v = run(corner, "tank", body)
-    try:
-        g = tuple(v[f"g_idle_{i}"] for i in range(len(TANK_FREQS)))
-        c = tuple(v[f"c_run_{i}"] for i in range(len(TANK_FREQS)))
-    except KeyError as missing:
-        raise RuntimeError(f"tank characterisation printed no {missing}") from None
-    mid = TANK_FREQS.index(F_CHAR)
-    return Tank(g=g[mid], c=c[mid], f_points=TANK_FREQS, g_points=g, c_points=c)
+    if "v_dc" not in v:
+        raise RuntimeError("tank characterisation printed no v_dc")
+    return tank_from(corner.folder, v["v_dc"], corner.vdd)
+
+
+def tank_from(folder: Path, v_dc: float, vdd: float) -> Tank:
+    """The tank from the tank deck's files (C running, G idle, at each of F_POINTS) and its DC
+    level; fails unless that level lies below vdd by more than nothing and less than 5% (a
+    running tail through the stripes' ohm or so)."""
+    if not 0 < vdd - v_dc < 0.05 * vdd:
+        raise RuntimeError(f"tank DC level {v_dc:.6g} V is not just below VDD ({vdd:g} V)")
+    w = 2 * np.pi * np.asarray(F_POINTS)
+    c = _read_points(Path(folder) / "tank_run.txt", ["y"])["y"].imag / w
+    g = _read_points(Path(folder) / "tank_idle.txt", ["y"])["y"].real
+    mid = F_POINTS.index(F_CHAR)
+    return Tank(g=float(g[mid]), c=float(c[mid]), f_points=F_POINTS, g_points=tuple(g),
+                c_points=tuple(c), v_dc=v_dc)
+
+
+def admittances(corner: Corner, model: StripeModel) -> tuple[Switches, Tank]:
+    """The tank first (it finds the DC level), then the switches at that level."""
+    t = tank(corner, model)
+    return switches(corner, t.v_dc), t

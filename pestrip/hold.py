@@ -81,8 +81,8 @@ def process_run(process: str, pool: ThreadPoolExecutor) -> dict:
     code = fused(found)
     words, extreme = [0, (1 << N_BITS) - 1], {}
     for name, corner in corners.items():
-        net = Network(load_model(), characterise.switches(corner), characterise.tank(corner),
-                      temp_c=corner.temp)
+        model = load_model()
+        net = Network(model, *characterise.admittances(corner, model), temp_c=corner.temp)
         f, rp = net.resonance(np.arange(1 << N_BITS))
         extreme[name] = rp_extreme_words(f, rp)
         words += [w for w in extreme[name] if w not in words]

@@ -181,13 +181,19 @@ def _finish(corner: Corner, name: str, proc: subprocess.Popen,
     bad = [line for line in log.splitlines() if _ERROR.search(line)]
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice {name} failed (exit {proc.returncode}): {bad[:3]}")
+    values = printed_values(log)
+    if expect_values and not values:
+        raise RuntimeError(f"ngspice {name} printed no figure")
+    return values
+
+
+def printed_values(log: str) -> dict[str, float]:
+    """The `name = number` lines of an ngspice log, names in lower case."""
     values = {}
     for line in log.splitlines():
         m = _VALUE.match(line)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
-    if expect_values and not values:
-        raise RuntimeError(f"ngspice {name} printed no figure")
     return values
 
 

@@ -8,7 +8,8 @@ read), driven by a current across P-N, at each of those words.  Both take resona
 tank's susceptance Im(1/Z) rises through zero (linear near resonance, where Z itself is not).  Prints
   solve_err_max_ppm   the largest |f_solve / f_ac - 1| of the 16 words, ppm (model against schematic)
   solve_err_rms_ppm   their RMS
-and each word's two frequencies.
+  tank_dc_drop_mv     how far below VDD the solve's admittances were read (the tank's DC level)
+and each word's two frequencies and its error.
 """
 from __future__ import annotations
 
@@ -74,7 +75,7 @@ def errors_ppm(f_solve: np.ndarray, f_ac: np.ndarray) -> tuple[float, float]:
 def main() -> int:
     from .ngspice import ROOT
     corner = Corner.from_env()
-    _, _, _, f, _ = solve(corner)
+    _, _, tank, f, _ = solve(corner)
     v = run(corner, "solve_check", deck().replace("$ROOT", str(ROOT)))
     try:
         f_ac = np.array([v[f"f_ac_{i}"] for i in range(len(WORDS))])
@@ -85,6 +86,8 @@ def main() -> int:
     for i, w in enumerate(WORDS):
         print(f"f_solve_{w}_ghz = {f_solve[i] / 1e9:.7f}")
         print(f"f_ac_{w}_ghz = {f_ac[i] / 1e9:.7f}")
+        print(f"err_{w}_ppm = {(f_solve[i] / f_ac[i] - 1) * 1e6:.3f}")
+    print(f"tank_dc_drop_mv = {(corner.vdd - tank.v_dc) * 1e3:.4g}")
     print(f"solve_err_max_ppm = {worst:.4g}")
     print(f"solve_err_rms_ppm = {rms:.4g}")
     return 0

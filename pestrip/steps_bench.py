@@ -53,9 +53,9 @@ def switch_q(net: Network, f_all_off: float, f_all_on: float) -> np.ndarray:
 
 def solve(corner: Corner):
     """Every word's resonance and R_p at the corner: (network, switches, tank, f, R_p)."""
-    switches = characterise.switches(corner)
-    tank = characterise.tank(corner)
-    net = Network(load_model(), switches, tank, temp_c=corner.temp)
+    model = load_model()
+    switches, tank = characterise.admittances(corner, model)
+    net = Network(model, switches, tank, temp_c=corner.temp)
     f, rp = net.resonance(np.arange(1 << N_BITS))
     return net, switches, tank, f, rp
 

@@ -90,6 +90,13 @@ class StripeModel:
         r27 = 2 * np.pi * self.f_q * self.l_self / self.q_stripe
         return r27 * (1 + self.tc * (temp_c - 27.0))
 
+    def r_tap(self, temp_c: float) -> float:
+        """Resistance from the centre tap to P (or to N) at DC: the fixed stripes' halves in
+        parallel, each half of its stripe's resistance.  The tail current comes in through it, so
+        P and N sit below the tap by half the tail current times r_tap (the switched stripes
+        carry no DC: both their ends sit at the same level)."""
+        return float(1.0 / np.sum(2.0 / self.resistance(temp_c)[:N_FIXED]))
+
 
 def check_matrix(m: np.ndarray) -> float:
     """Smallest eigenvalue of an inductance matrix; fails unless symmetric positive definite."""
@@ -111,28 +118,75 @@ class Switches:
     """Each bit's switch as admittances across its break, per state, at one corner.
 
     g_on, c_on: conductance and capacitance of the on switch (S, F); g_off, c_off: the off switch.
-    Arrays of 14, bit 0 first, as ngspice gives them for the drawn switch sizes.
+    Arrays of 14, bit 0 first, as ngspice gives them for the drawn switch sizes, at the design
+    frequency.  Where the switches were also read at other frequencies (f_points, at least three,
+    with g_on_points ... c_off_points of shape (points, 14)), a switch's admittance at any
+    frequency comes from the parabola through them, as the tank's does: a switch whose leads or
+    gate network carry series resistance (a drawn core's extraction) is not G + jwC at every
+    frequency.
     """
 
     g_on: np.ndarray
     c_on: np.ndarray
     g_off: np.ndarray
     c_off: np.ndarray
+    f_points: tuple = ()
+    g_on_points: np.ndarray | None = None
+    c_on_points: np.ndarray | None = None
+    g_off_points: np.ndarray | None = None
+    c_off_points: np.ndarray | None = None
+
+    QUANTITIES = ("g_on", "c_on", "g_off", "c_off")
 
     def __post_init__(self):
-        for name in ("g_on", "c_on", "g_off", "c_off"):
+        for name in self.QUANTITIES:
             v = np.asarray(getattr(self, name), dtype=float)
             if v.shape != (N_BITS,) or not np.all(np.isfinite(v)) or np.any(v < 0):
                 raise ValueError(f"switch {name}: need {N_BITS} finite values >= 0")
             setattr(self, name, v)
         if np.any(self.g_on <= 0) or np.any(self.c_off <= 0):
             raise ValueError("an on switch needs conductance and an off switch capacitance")
+        n = len(self.f_points)
+        self._coeff = None
+        if n:
+            if n < 3:
+                raise ValueError("switches: need at least three frequencies")
+            self._coeff = {}
+            x = np.asarray(self.f_points, dtype=float) / 1e9
+            for name in self.QUANTITIES:
+                v = getattr(self, name + "_points")
+                v = None if v is None else np.asarray(v, dtype=float)
+                if v is None or v.shape != (n, N_BITS) or not np.all(np.isfinite(v)) \
+                        or np.any(v < 0):
+                    raise ValueError(f"switch {name}: need {n} x {N_BITS} finite values >= 0")
+                if name in ("g_on", "c_off") and np.any(v <= 0):
+                    raise ValueError("an on switch needs conductance and an off switch "
+                                     "capacitance at every frequency")
+                setattr(self, name + "_points", v)
+                self._coeff[name] = np.polyfit(x, v, 2)        # (3, 14): f^2, f, 1 in GHz
+
+    def _at(self, name: str, f_ghz: np.ndarray) -> np.ndarray:
+        if self._coeff is None:
+            return np.broadcast_to(getattr(self, name), (len(f_ghz), N_BITS))
+        a, b, c = self._coeff[name]
+        f = f_ghz[:, None]
+        return (a * f + b) * f + c
+
+    def admittance(self, w) -> tuple[np.ndarray, np.ndarray]:
+        """Every switch's admittance on and off at each angular frequency w: two complex arrays
+        of shape (len(w), 14)."""
+        w = np.atleast_1d(np.asarray(w, dtype=float))
+        f_ghz = w / (2 * np.pi) / 1e9
+        jw = 1j * w[:, None]
+        y_on = self._at("g_on", f_ghz) + jw * self._at("c_on", f_ghz)
+        y_off = self._at("g_off", f_ghz) + jw * self._at("c_off", f_ghz)
+        return y_on, y_off
 
     def impedance(self, words: np.ndarray, w: float) -> np.ndarray:
         """Series impedance of each switched stripe's switch, shape (len(words), 14)."""
         on = word_bits(words).astype(bool)
-        y = np.where(on, self.g_on + 1j * w * self.c_on, self.g_off + 1j * w * self.c_off)
-        return 1.0 / y
+        y_on, y_off = self.admittance(np.full(len(on), w))
+        return 1.0 / np.where(on, y_on, y_off)
 
 
 @dataclass
@@ -150,6 +204,7 @@ class Tank:
     f_points: tuple = ()
     g_points: tuple = ()
     c_points: tuple = ()
+    v_dc: float | None = None   # V: the DC level of P and N where c was read (None: not given)
 
     def __post_init__(self):
         n = len(self.f_points)
@@ -197,9 +252,7 @@ class Network:
         words = np.atleast_1d(np.asarray(words))
         w = np.broadcast_to(np.asarray(w, dtype=float), words.shape)
         bits = word_bits(words).astype(bool)
-        s = self.switches
-        y_on = s.g_on[None, :] + 1j * w[:, None] * s.c_on[None, :]
-        y_off = s.g_off[None, :] + 1j * w[:, None] * s.c_off[None, :]
+        y_on, y_off = self.switches.admittance(w)
         zsw = 1.0 / np.where(bits, y_on, y_off)
         z = np.zeros((len(words), N_STRIPES, N_STRIPES), dtype=complex)
         z += 1j * w[:, None, None] * self._m[None, :, :]

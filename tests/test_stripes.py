@@ -112,3 +112,84 @@ def test_tank_points_garbled_fail():
     with _pt.raises(ValueError):
         Tank(g=1e-3, c=1e-12, f_points=(11e9, 12e9, 13e9), g_points=(0, 0, 0),
              c_points=(1e-12, float("nan"), 1e-12))
+
+
+def _switch_points(scale):
+    """Three points per quantity and bit: plain values times scale(f in GHz)."""
+    f = (11e9, 12e9, 13e9)
+    base = dict(g_on=np.full(N_BITS, 2e-2), c_on=np.full(N_BITS, 5e-15),
+                g_off=np.full(N_BITS, 1e-6), c_off=np.full(N_BITS, 4e-15))
+    pts = {f"{k}_points": np.array([v * scale(x / 1e9) for x in f]) for k, v in base.items()}
+    return f, base, pts
+
+
+def test_switch_points_follow_a_parabola():
+    # every quantity 1 + 1% per GHz^2 away from 12 GHz: at 12.5 GHz, 1.0025 times its 12 GHz value
+    f, base, pts = _switch_points(lambda x: 1 + 0.01 * (x - 12) ** 2)
+    s = Switches(**base, f_points=f, **pts)
+    w = 2 * np.pi * 12.5e9
+    y_on, y_off = s.admittance(w)
+    assert y_on.shape == (1, N_BITS) and y_off.shape == (1, N_BITS)
+    assert np.allclose(y_on[0].real, 2e-2 * 1.0025, rtol=1e-12)
+    assert np.allclose(y_on[0].imag / w, 5e-15 * 1.0025, rtol=1e-12)
+    assert np.allclose(y_off[0].real, 1e-6 * 1.0025, rtol=1e-12)
+    assert np.allclose(y_off[0].imag / w, 4e-15 * 1.0025, rtol=1e-12)
+    # at each point the parabola gives the point itself
+    for k, x in enumerate(f):
+        y_on, _ = s.admittance(2 * np.pi * x)
+        assert np.allclose(y_on[0].real, pts["g_on_points"][k], rtol=1e-12)
+
+
+def test_flat_switch_points_solve_as_a_single_reading():
+    f, base, pts = _switch_points(lambda x: 1.0)
+    model = StripeModel(l_main=L_M, l_fixed=L_F, delta=DELTA, l_own=L_OWN, q_stripe=12.0)
+    words = np.array([0, 1, 1 << 13, (1 << N_BITS) - 1])
+    plain = Network(model, Switches(**base), Tank(g=1e-4, c=C_T)).resonance(words)
+    points = Network(model, Switches(**base, f_points=f, **pts), Tank(g=1e-4, c=C_T)).resonance(words)
+    assert np.allclose(plain[0], points[0], rtol=1e-12)
+    assert np.allclose(plain[1], points[1], rtol=1e-9)
+
+
+def test_a_switch_that_moves_with_frequency_moves_the_word():
+    # the off switches' capacitance 2% higher at 11 GHz than at 12 GHz: a word below 12 GHz sees
+    # more of it than a single 12 GHz reading says, and resonates lower
+    f = (11e9, 12e9, 13e9)
+    base = dict(g_on=np.full(N_BITS, 2e-2), c_on=np.full(N_BITS, 5e-15),
+                g_off=np.full(N_BITS, 1e-6), c_off=np.full(N_BITS, 40e-15))
+    pts = {f"{k}_points": np.array([v, v, v]) for k, v in base.items()}
+    pts["c_off_points"] = np.array([base["c_off"] * 1.02, base["c_off"], base["c_off"] * 0.98])
+    model = StripeModel(l_main=L_M, l_fixed=L_F, delta=DELTA, l_own=L_OWN, q_stripe=12.0)
+    tank = Tank(g=1e-4, c=1.8e-12)     # all-off near 11.3 GHz
+    f_plain, _ = Network(model, Switches(**base), tank).resonance(np.array([0]))
+    f_pts, _ = Network(model, Switches(**base, f_points=f, **pts), tank).resonance(np.array([0]))
+    assert f_plain[0] < 12e9
+    assert f_pts[0] < f_plain[0]
+
+
+def test_switch_points_garbled_fail():
+    f, base, pts = _switch_points(lambda x: 1.0)
+    with pytest.raises(ValueError):
+        Switches(**base, f_points=f[:2], **{k: v[:2] for k, v in pts.items()})
+    bad = dict(pts, c_on_points=pts["c_on_points"][:, :13])
+    with pytest.raises(ValueError):
+        Switches(**base, f_points=f, **bad)
+    bad = dict(pts)
+    bad["g_on_points"] = pts["g_on_points"].copy()
+    bad["g_on_points"][1, 4] = np.nan
+    with pytest.raises(ValueError):
+        Switches(**base, f_points=f, **bad)
+    bad = dict(pts)
+    bad["c_off_points"] = pts["c_off_points"] * 0
+    with pytest.raises(ValueError):
+        Switches(**base, f_points=f, **bad)
+    missing = dict(pts)
+    del missing["g_off_points"]
+    with pytest.raises(ValueError):
+        Switches(**base, f_points=f, **missing)
+
+
+def test_tap_resistance_is_the_fixed_halves_in_parallel():
+    model = StripeModel(l_main=L_M, l_fixed=L_F, delta=DELTA, l_own=L_OWN, q_stripe=12.0)
+    r_fixed = 2 * np.pi * 12e9 * (L_M + L_F) / 12.0          # each fixed stripe at 27 C
+    assert model.r_tap(27.0) == pytest.approx(r_fixed / 4, rel=1e-12)
+    assert model.r_tap(85.0) == pytest.approx(r_fixed / 4 * (1 + 3800e-6 * 58), rel=1e-12)
