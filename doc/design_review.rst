@@ -146,9 +146,10 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
    * - R3.8
      - the stripe solve is not fed from the tank it models
      - high
-     - switches read inside core, both sides' currents; tank at three frequencies
-     - solve_check: 3.7 to 11.6 ppm against the 20 ppm row over the four corners (model against
-       schematic, before the switch redesign; rerun in CI)
+     - switches read inside core, both sides' currents; switches and tank at three frequencies
+       and at the tank's DC level (the tail current's drop in the fixed stripes)
+     - solve_check: 0.85 to 1.13 ppm against the 20 ppm row over the four corners (model against
+       schematic, single-bench runs; 28.2 ppm at slow_hot with the switches read at VDD)
    * - R3.9
      - CI's verdict depends on the machine's load
      - high

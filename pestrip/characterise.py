@@ -34,7 +34,6 @@ from .wave import read_wrdata
 
 F_POINTS = (11.0e9, 12.0e9, 13.0e9)  # Hz: switches and tank are read here
 F_CHAR = 12e9  # Hz, the design frequency: the single figures (Ron, C_off, tank C) are read here
-TANK_FREQS = F_POINTS
 
 
 def _words(value: str) -> str:

@@ -67,7 +67,7 @@ of signoff/pending is closed, and only SIGNOFF PASS is signed off.
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.4 to 7.8% | tail_supply, schematic | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 ns (typical, slow_cold) | tail_step, schematic | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 87.6 deg (typical) | sb_level, sb_loop, schematic | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 3.7 to 11.6 ppm (before the switch redesign) | solve_check, model vs schematic | see CI |
+| solve_error (own) | solve vs AC <= 20 ppm | 0.85 (slow_hot) to 1.13 ppm (slow_cold) | solve_check, model vs schematic | met |
 | word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured: the bench's recovery test fails | vgon_step, schematic | pending |
 | rp_word_low, rp_word_high (own) | in-band R_p / end's 0.952 to 1.28 | 1.03 to 1.12 | steps, model | met |
 
@@ -138,7 +138,9 @@ is d_b^2 / L_o,b (pestrip/stripes.py). The weights are in ratio 1.89 from bit to
 widths follow their stripes' currents. `model/fit_stripes.py` fits the main inductance and the
 all-on reduction to f(all-off) = 11.39 GHz and f(all-on) = 12.78 GHz at typical with the switch and
 tank admittances that ngspice gives there (the L.C products, not L alone). The steps bench solves
-all 16,384 words at each corner from that corner's switch and tank admittances.
+all 16,384 words at each corner from that corner's switch and tank admittances, read at 11, 12 and
+13 GHz and at the tank's DC level: the tail current, in through the fixed stripes from the centre
+tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on switches' Vsg.
 
 ## Times
 
@@ -152,6 +154,7 @@ Wall times on this machine (8 cores), schematic runs:
 | startup, one corner (trim, then 25 ns) | about 7 to 12 min |
 | trip, one seed | about 1.5 to 2.5 min |
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
-| steps, one corner | about 20 s |
+| steps, one corner | about 7 s |
+| solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
 | tail_step, one corner | about 50 s |
 | `make test` | under 1 s |

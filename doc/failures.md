@@ -193,6 +193,44 @@ Fix: the switches are read inside core, the tank at 11, 12 and 13 GHz (a parabol
 switch's admittance is the mean of the currents into its two sides.  solve_check then gave 3.7 to
 11.6 ppm over the four corners (largest at slow_hot).
 
+## The stripe solve drifted 28 ppm from the circuit at slow_hot (switches read at VDD)
+Seen: after the switches moved to VGON at 1.10x width, CI's clean-clone run gave solve_error
+28.2 ppm at slow_hot (6.4 ppm and up elsewhere). Rerun here (solve_check, model against
+schematic): slow_hot 28.15 ppm, typical 10.93 ppm, the error a tilt across the range that grows
+with the words' on switches, not with their frequency: slow_hot -9.4 ppm at the all-off word,
++4.2 ppm at bit 13 alone (11.63 GHz), +15.8 ppm at bits 0 to 12 (11.70 GHz), +27.8 ppm all on.
+Ruled out, each by comparing admittances over 10.5 to 13.5 GHz (slow_hot, typical): the switches'
+frequency (each switch's G and C, read inside core, are flat to 1e-10 over the range: the kit's
+MOS is quasi-static and the estimated leads carry no resistance); the stripe model's temperature
+(the SPICE model alone against the solve's nodal form at 85 C: 0.02 uS); the solve's form (a nodal
+solve with each switch's full two-port, its two sides' unequal shunts and the common mode at the
+breaks, up to 0.2% of the break voltage, gave the same error); the tank's interpolation. With EN low the
+whole tank's AC and the solve agreed to 0.03 uS; with EN high the all-on word's admittance differed
+by 9 + 6.2j uS at 12 GHz; 0.2% more Ron in every on switch gives 8.2 + 7.2j uS.
+Cause: the characterisation held P, N and every break at VDD. In the oscillator, and in the AC
+bench, the running tail current (5.5 mA at slow_hot, code 16) comes in from the centre tap through
+the fixed stripes' halves (0.28 ohm a side at 85 C), so the tank sits 0.77 mV below VDD (0.35 to
+0.57 mV at the other corners): the on switches' Vsg is 0.77 mV less and their Ron 0.2% more, and
+the stripes' Q of 12 turns that into frequency. A second, smaller part: the decks echoed their
+figures with six digits (`echo $&x` ignores numdgt), which quantises the tank's C by up to 5e-6,
+2.5 ppm of frequency.
+Fix (first attempt, kept): pestrip.characterise finds the tank's DC level first (the running core
+at an operating point, P and N held on a node TK set to VDD less each side's current times the
+fixed halves in parallel, StripeModel.r_tap; twice) and reads the tank's C and the switches there;
+switches and tank are read at 11, 12 and 13 GHz (a parabola between, as the tank already was, for
+a drawn core whose leads carry resistance) and written with wrdata at 12 digits. The fit reads them
+the same way and again with its own result (the tap resistance moves with L_m); `make fit` rerun:
+L_m -66 ppm (130.952 pH), red +177 ppm, the stale part from circuit changes since the last fit.
+Result (solve_check, model against schematic): 0.98 ppm (typical), 0.85 (slow_hot), 1.13
+(slow_cold), 0.98 (fast_cold), RMS 0.5 to 0.6 ppm with no trend over the words (the rest not traced
+further). Each corner's run takes the same 38 to 40 s as before (the tank deck
+solves five operating points where it solved six). steps barely moved (typical mean_step 6.08 ppm,
+was 6.08; slow_cold 6.65, was 6.65); tank_ac's band: f_off_max 11.793 GHz (fast_cold, was
+11.793), f_on_min 12.276 GHz (slow_hot, was 12.276).
+Left: the level follows the tail current and is read at code 16; at another fused code the circuit
+sits higher or lower by r_tap / 2, 0.14 mV per mA of tail at slow_hot, which by the figures above
+moves the all-on word by about 5 ppm per mA (an estimate, not run; solve_check runs at code 16).
+
 ## The tail current followed the supply (three attempts; still open)
 Seen (design review R3.1): the landed tail at code 16, ss, -20 C gave 3.06 / 3.50 / 3.92 mA at
 1.08 / 1.2 / 1.32 V (+/-12%): 0.25 um units and mirror copies whose drains follow VDD.
