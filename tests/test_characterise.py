@@ -11,7 +11,7 @@ from pestrip.stripes import N_BITS
 
 CASE = Path(__file__).parent / "cases/characterise_slow_hot"
 VDD = 1.08
-V_DC = 1.079232405056   # printed by the same run's tank deck
+V_DC = 1.079232450852   # printed by the same run's tank deck
 
 
 def raw(name):

@@ -51,6 +51,6 @@ schematic of core and its neighbours), kept as written, to test `switches_from` 
 - tank_run.txt, tank_idle.txt: frequency, re and im of the admittance across P-N with EN high
   (tail code 16, at the DC level) and with EN low.
 
-The same run's tank deck printed v_dc = 1.079232405056 V (0.77 mV below VDD, from
+The same run's tank deck printed v_dc = 1.079232450852 V (0.77 mV below VDD, from
 i_tail_dc = 5.494 mA through the fixed stripes' halves).  Known answers from the files: bit 13's
 switch on at 12 GHz, G = 0.2810700 S (3.56 ohm); off, C = 0.3208 pF.
