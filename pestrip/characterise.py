@@ -18,7 +18,10 @@ mean of the currents into its two sides over V_a - V_b, the direct path plus hal
 shunt to AC ground.
 
 Both are read at F_POINTS (11, 12 and 13 GHz), and the solve takes the parabola through them: the
-words resonate from about 11.0 to 12.8 GHz over the corners.
+words resonate from 11.03 (slow_cold, slow_hot) to 13.27 GHz (fast_cold) over the corners, so at
+the top of fast_cold the parabola reaches a little beyond its last point.  The decks write their
+admittances with wrdata (12 digits; `echo` would give six, 2.5 ppm of frequency in the tank's C)
+into the corner's folder, each file removed before its run.
 
 admittances(): the two in order, as the benches and the fit take them.
 """
@@ -44,6 +47,12 @@ def _words(value: str) -> str:
 def _ac_points() -> str:
     lo, hi, n = F_POINTS[0], F_POINTS[-1], len(F_POINTS)
     return f"ac lin {n} {lo:g} {hi:g}"
+
+
+def _fresh(folder: Path, *names: str) -> None:
+    """Removes a deck's earlier output files, so that a run that writes none cannot be read."""
+    for name in names:
+        (Path(folder) / name).unlink(missing_ok=True)
 
 
 def _read_points(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -98,6 +107,7 @@ set numdgt=12
 {block('off')}
 .endc
 """
+    _fresh(corner.folder, "switches_on.txt", "switches_off.txt")
     run(corner, "switches", body, expect_values=False)
     return switches_from(corner.folder)
 
@@ -194,6 +204,7 @@ let y = -i(VP)
 wrdata tank_idle.txt y
 .endc
 """
+    _fresh(corner.folder, "tank_run.txt", "tank_idle.txt")
     v = run(corner, "tank", body)
     if "v_dc" not in v:
         raise RuntimeError("tank characterisation printed no v_dc")
