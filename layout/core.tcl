@@ -209,10 +209,301 @@ proc draw_top {XA yb} {
     return $YTOP
 }
 
+
+# --- rows of devices with their channels (the tail DAC's and the drivers' devices) -------------
+# A row is a line of items on one centre line: kit MOS (unturned: drains and gate north, sources
+# south, each with its own substrate or NWell tie south of it) and groups of abutted kit cells
+# (pins north, VDD rail north, VSS rail south).  Every terminal is a Metal2 strip to a Metal3
+# track of its net in the channel north or south of the row; each track runs to its net's
+# Metal4 spine(s), which join the rows.  Track widths by net (TW), spine x by net (SPINE).
+array set TW {}
+array set SPINE {}
+array set SPINEW {}
+array set SPAN {}
+proc tw {net} {global TW; if {[info exists TW($net)]} {return $TW($net)}; return 0.3}
+proc span {net x y} {
+    global SPAN
+    set k "$net $x"
+    if {![info exists SPAN($k)]} {set SPAN($k) [list $y $y]; return}
+    lassign $SPAN($k) a b
+    set SPAN($k) [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+}
+# pin via points of the kit cells (on their Metal1 pins, from the kit's LEF)
+array set PIN {
+    sg13g2_inv_1,A {0.4675 1.685} sg13g2_inv_1,Y {0.97 2.9}
+    sg13g2_buf_1,A {0.4825 2.095} sg13g2_buf_1,Y {1.45 2.9}
+    sg13g2_buf_2,A {1.9475 1.68} sg13g2_buf_2,Y {1.105 2.1}
+    sg13g2_buf_4,A {2.925 1.68} sg13g2_buf_4,Y {1.895 2.8}
+    sg13g2_buf_8,A {1.04 1.6825} sg13g2_buf_8,Y {5.39 2.8}
+    sg13g2_buf_16,A {10.85 1.685} sg13g2_buf_16,Y {8.04 2.8}
+    sg13g2_inv_16,A {8.6 1.68} sg13g2_inv_16,Y {7.085 2.8}
+}
+array set CELLW {sg13g2_inv_1 1.44 sg13g2_buf_1 1.92 sg13g2_buf_2 2.4 sg13g2_buf_4 3.84
+    sg13g2_buf_8 6.24 sg13g2_buf_16 12 sg13g2_inv_16 9.12}
+proc ROW {yc x0 items} {
+    global PIN CELLW SPINE
+    set up {}; set dn {}
+    set x $x0
+    set top 0; set bot 0
+    foreach it $items {
+        switch [lindex $it 0] {
+            M {
+                lassign $it - name type w l nf D S G
+                set top [expr {max($top, $w/2.0 + 0.48)}]
+                set bot [expr {max($bot, $w/2.0 + 0.30)}]
+            }
+            C { set top [expr {max($top, 2.3)}]; set bot [expr {max($bot, 2.11)}] }
+        }
+    }
+    set ty1 [expr {$yc - $bot - 0.3}]   ;# tie strip, south of the lowest gate bar
+    set ty0 [expr {$ty1 - 0.6}]
+    foreach it $items {
+        switch [lindex $it 0] {
+            S { set x [expr {$x + [lindex $it 1]}] }
+            M {
+                lassign $it - name type w l nf D S G
+                set p [expr {$l + 0.38}]
+                set m [expr {$type eq "pmos" ? 0.6 : 0.3}]
+                set xc [expr {$x + $m + $nf * $p / 2.0}]
+                MOS $name $type $w $l $nf $xc $yc
+                set xn [expr {$xc + $nf * $p / 2.0}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xk [expr {$xc + ($k - $nf/2.0) * $p}]
+                    if {$k % 2 == 0} {
+                        lappend up [list $D $xk [expr {$yc + $w/2.0 - 0.1}]]
+                    } else {
+                        lappend dn [list $S $xk [expr {$yc - $w/2.0 + 0.1}]]
+                    }
+                }
+                # gate tap east of the last contact
+                set yg [expr {$yc + $w/2.0 + 0.14}]
+                R m1 $xn $yg [expr {$xn+0.72}] [expr {$yg+0.16}]
+                R m1 [expr {$xn+0.38}] $yg [expr {$xn+0.72}] [expr {$yg+0.34}]
+                v1 1 [expr {$xn+0.55}] [expr {$yg+0.17}]
+                lappend up [list $G [expr {$xn+0.55}] [expr {$yg+0.17}]]
+                # a single finger's south gate contact alone is under Metal1's least area
+                if {$nf == 1} {R m1 [expr {$xn-$p}] [expr {$yc-$w/2.0-0.40}] $xn [expr {$yc-$w/2.0-0.14}]}
+                # tie under the device: substrate for nmos, NWell (to VDD) for pmos
+                set x1 [expr {$xc - $nf*$p/2.0 - 0.1}]
+                set x2 [expr {$xn + 0.75}]
+                if {$type eq "pmos"} {
+                    TAP nsd $x1 $ty0 $x2 $ty1
+                    R nwell [expr {$x1-0.36}] [expr {$ty0-0.3}] [expr {$xn+1.0}] [expr {$yc+$w/2.0+0.31}]
+                    set tn VDD
+                } else {
+                    TAP psd $x1 $ty0 $x2 $ty1
+                    set tn VSS
+                }
+                v1 1 [expr {$xn+0.55}] [expr {($ty0+$ty1)/2}]
+                lappend dn [list $tn [expr {$xn+0.55}] [expr {($ty0+$ty1)/2}]]
+                set x [expr {$xn + 0.72 + ($type eq "pmos" ? 1.2 : 0.6)}]
+            }
+            C {
+                set cells [lindex $it 1]
+                set y0 [expr {$yc - 1.89}]
+                set xs [expr {$x + 1.0}]
+                # rails: extended west of the group, Via1 and a strip to the VDD / VSS tracks
+                R m1 [expr {$xs-0.8}] [expr {$y0-0.22}] $xs [expr {$y0+0.22}]
+                R m1 [expr {$xs-0.8}] [expr {$y0+3.56}] $xs [expr {$y0+4.0}]
+                v1 1 [expr {$xs-0.5}] $y0
+                v1 1 [expr {$xs-0.5}] [expr {$y0+3.78}]
+                lappend dn [list VSS [expr {$xs-0.5}] $y0]
+                lappend up [list VDD [expr {$xs-0.5}] [expr {$y0+3.78}]]
+                set xc $xs
+                foreach {name cell A Y} $cells {
+                    STD $name $cell $xc $y0
+                    foreach {pin net} [list A $A Y $Y] {
+                        lassign $PIN($cell,$pin) px py
+                        v1 1 [expr {$xc+$px}] [expr {$y0+$py}]
+                        lappend up [list $net [expr {$xc+$px}] [expr {$y0+$py}]]
+                    }
+                    set xc [expr {$xc + $CELLW($cell)}]
+                }
+                set x [expr {$xc + 1.0}]
+            }
+        }
+    }
+    # channels: one track a net, north for drains, gates, pins; south for sources and ties
+    set yt0 [expr {$yc + $top + 0.45}]
+    set ytop [CHANNEL $up $yt0 1]
+    set yb0 [expr {$ty0 - 0.45}]
+    set ybot [CHANNEL $dn $yb0 -1]
+    return [list $ybot $ytop $x]
+}
+proc CHANNEL {conns y0 dir} {
+    global SPINE EDGE
+    set nets {}
+    foreach c $conns {set n [lindex $c 0]; if {$n ni $nets} {lappend nets $n}}
+    set y $y0
+    foreach n $nets {
+        set wt [tw $n]
+        set yt [expr {$y + $dir * $wt / 2.0}]
+        set xs {}
+        foreach c $conns {
+            lassign $c cn cx cy
+            if {$cn ne $n} continue
+            lappend xs $cx
+            R m2 [expr {$cx-0.1}] $cy [expr {$cx+0.1}] $yt
+            v1 2 $cx $yt
+        }
+        if {[info exists SPINE($n)]} {
+            foreach sx $SPINE($n) {lappend xs $sx; v1 3 $sx $yt; span $n $sx $yt}
+        }
+        if {$n in $EDGE} {lappend xs 0.15}
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        R m3 $xa [expr {$yt - $wt/2.0}] $xb [expr {$yt + $wt/2.0}]
+        if {$n in $EDGE} {PORT $n m3 0 [expr {$yt - $wt/2.0}] 0.3 [expr {$yt + $wt/2.0}]}
+        set y [expr {$y + $dir * ($wt + 0.45)}]
+    }
+    return $y
+}
+# a row's reach north and south of its centre line, channels included
+proc ROWH {items} {
+    set top 0; set bot 0; set up {}; set dn {}
+    foreach it $items {
+        switch [lindex $it 0] {
+            M {
+                lassign $it - name type w l nf D S G
+                set top [expr {max($top, $w/2.0 + 0.48)}]
+                set bot [expr {max($bot, $w/2.0 + 0.30)}]
+                foreach n [list $D $G] {if {$n ni $up} {lappend up $n}}
+                foreach n [list $S [expr {$type eq "pmos" ? "VDD" : "VSS"}]] {if {$n ni $dn} {lappend dn $n}}
+            }
+            C {
+                set top [expr {max($top, 2.3)}]; set bot [expr {max($bot, 2.11)}]
+                foreach {name cell A Y} [lindex $it 1] {foreach n [list $A $Y] {if {$n ni $up} {lappend up $n}}}
+                if {"VDD" ni $up} {lappend up VDD}
+                if {"VSS" ni $dn} {lappend dn VSS}
+            }
+        }
+    }
+    set a [expr {$top + 0.45}]; foreach n $up {set a [expr {$a + [tw $n] + 0.45}]}
+    set b [expr {$bot + 0.3 + 0.6 + 0.45}]; foreach n $dn {set b [expr {$b + [tw $n] + 0.45}]}
+    return [list $a $b]
+}
+# rows stacked southwards from y; returns the south edge
+proc ROWS {y x0 rows} {
+    foreach items $rows {
+        lassign [ROWH $items] a b
+        set yc [expr {$y - $a}]
+        ROW $yc $x0 $items
+        set y [expr {$yc - $b - 0.2}]
+    }
+    return $y
+}
+# a port at the west edge on Metal5, from its net's spine
+proc STUB {net y} {
+    global SPINE SPINEW
+    set x [lindex $SPINE($net) 0]
+    R m5 0 [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    V 4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    span $net $x $y
+    PORT $net m5 0 [expr {$y-0.3}] 0.5 [expr {$y+0.3}]
+}
+proc SPINES {} {
+    global SPAN SPINEW
+    foreach k [array names SPAN] {
+        lassign $k n x
+        lassign $SPAN($k) a b
+        set w [expr {[info exists SPINEW($n)] ? $SPINEW($n) : 0.4}]
+        R m4 [expr {$x-$w/2}] [expr {$a-0.25}] [expr {$x+$w/2}] [expr {$b+0.25}]
+    }
+}
+
+# --- tail DAC -----------------------------------------------------------------------------------
+# tail_dac: 21 + TC units of 12/0.5 (ng=2) into cascodes of 0.3 um steered by CMOS pass gates on
+# VBC.  Drawn as rows (north to south): the cascodes (TAIL-side MS and VDD-side MH, split into
+# parallel parts of 3 um fingers where the netlist has them, 6 um for bit 0), the unit array, and
+# the pass gates with each bit's kit inverter and buffer.  Returns the block's south edge.
+proc draw_tail {y x0} {
+    # cascodes: M (TAIL) and H (VDD) of each bit, fingers as in the netlist (3 um, bit 0 6 um)
+    set rows {}
+    lappend rows {{M MSBa nmos 3 0.3 42 TAIL XB GB} {M MS3a nmos 3 0.3 16 TAIL X3 G3}}
+    lappend rows {{M MSBb nmos 3 0.3 42 TAIL XB GB} {M MS3b nmos 3 0.3 16 TAIL X3 G3}}
+    lappend rows {{M MS4a nmos 3 0.3 32 TAIL X4 G4} {M MS2 nmos 3 0.3 16 TAIL X2 G2} {M MS1 nmos 3 0.3 8 TAIL X1 G1}}
+    lappend rows {{M MS4b nmos 3 0.3 32 TAIL X4 G4} {M MS0 nmos 6 0.3 2 TAIL X0 G0} {M MH0 nmos 6 0.3 2 VDD X0 H0} {M MH1 nmos 3 0.3 8 VDD X1 H1}}
+    lappend rows {{M MH4a nmos 3 0.3 32 VDD X4 H4} {M MH2 nmos 3 0.3 16 VDD X2 H2}}
+    lappend rows {{M MH4b nmos 3 0.3 32 VDD X4 H4} {M MH3 nmos 3 0.3 32 VDD X3 H3}}
+    # unit array: 4 rows of 13 units (12/0.5, ng=2), point-symmetric about the array's centre
+    # (bit 0 and one base unit at the centre pair), a shorted dummy at each row end and a dummy
+    # row north and south.  B: the 21 base units, 0..4: the tail code's bits (1..16 units).
+    set map {B4B3B424B3B4B B4B4310234B4B B4B432B134B4B B4B3B424B3B4B}
+    set drow {}
+    for {set c 0} {$c < 15} {incr c} {lappend drow [list M DU$c nmos 6 0.5 2 VSS VSS VSS]}
+    set n 0
+    foreach {r} [list N {*}$map S] {
+        if {$r eq "N" || $r eq "S"} {
+            set it {}
+            foreach d $drow {lset d 1 "[lindex $d 1]$r"; lappend it $d}
+            lappend rows $it
+            continue
+        }
+        set it [list [list M DL$n nmos 6 0.5 2 VSS VSS VSS]]
+        foreach b [split $r ""] {lappend it [list M MU[incr n] nmos 6 0.5 2 VSS X$b VBT]}
+        lappend it [list M DR$n nmos 6 0.5 2 VSS VSS VSS]
+        lappend rows $it
+    }
+    # pass gates: G (to the MS cascode) on VBC when the bit is 1, H (to the MH cascode) when 0,
+    # each pulled to VSS when off; sizes as in the netlist.
+    array set PG {B {5.25 6 3.0} 0 {1.5 1 0.5} 1 {3.0 1 0.5} 2 {6.0 1 1.0} 3 {6 2 1.0} 4 {6 4 2.0}}
+    foreach pair {{B 0} {1 2} {3 4}} {
+        set cells {}; set devs {}
+        foreach b $pair {
+            set A [expr {$b eq "B" ? "EN" : "TC$b"}]
+            lappend cells xi$b sg13g2_inv_1 $A GN$b xb$b sg13g2_buf_1 $A GP$b
+            lassign $PG($b) wp nf wg
+            lappend devs [list M MNPG$b nmos $wp 0.13 $nf G$b VBC GP$b]
+            lappend devs [list M MPPG$b pmos $wp 0.13 $nf G$b VBC GN$b]
+            lappend devs [list M MNGG$b nmos $wg 0.13 1 G$b VSS GN$b]
+            if {$b ne "B"} {
+                lappend devs [list M MNPH$b nmos $wp 0.13 $nf H$b VBC GN$b]
+                lappend devs [list M MPPH$b pmos $wp 0.13 $nf H$b VBC GP$b]
+                lappend devs [list M MNGH$b nmos $wg 0.13 1 H$b VSS GP$b]
+            }
+        }
+        lappend rows [list [list C $cells] {*}$devs]
+    }
+    return [ROWS $y $x0 $rows]
+}
 # --- the core -----------------------------------------------------------------------------------
-set XA 39.5
+set XA 47.5
+set WC 80.0
+# nets that leave at the west edge on a Metal3 track
+set EDGE {EN TC0 TC1 TC2 TC3 TC4 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13}
+array set TW {TAIL 1.2 VDD 0.8 VSS 0.8 VGON 0.6 X0 0.6 X1 0.6 X2 0.6 X3 0.6 X4 0.6 XB 0.6}
+# Metal4 spines, west of the devices: supplies, bias lines, the tail's gate and steering lines
+set SPINE(VSS) 1.5; set SPINEW(VSS) 1.6
+set SPINE(VDD) 3.6; set SPINEW(VDD) 1.6
+set i 0
+foreach n {VBT VBC GB G0 G1 G2 G3 G4 H0 H1 H2 H3 H4} {set SPINE($n) [expr {5.6 + $i}]; incr i}
+set i 0
+foreach n {XB X0 X1 X2 X3 X4} {set SPINE($n) [expr {19.0 + 1.6*$i}]; set SPINEW($n) 1.2; incr i}
+set SPINE(TAIL) [list [expr {$XA-18}] [expr {$XA+18.5}]]; set SPINEW(TAIL) 2.0
+
+set ytail 0
+if {"tail" in $PARTS} {
+    set ybot [draw_tail -1.0 29.0]
+    puts "tail DAC: [expr {-1.0 - $ybot}] um tall"
+}
 if {"tank" in $PARTS} {
     set YTOP [draw_top $XA 0]
+    foreach x $SPINE(TAIL) {span TAIL $x -0.5}
+    # the gain cell's substrate ties to the VSS spine (Metal5 across, stacks on both ties)
+    R m5 $SPINE(VSS) 5.9 [expr {$XA+16.9}] 6.5
+    V 4 [expr {$SPINE(VSS)-0.15}] 6.05 [expr {$SPINE(VSS)+0.15}] 6.35
+    span VSS $SPINE(VSS) 6.2
+    VS 1 4 [expr {$XA-16.3}] 6.0 [expr {$XA-15.9}] 6.4
+    VS 1 4 [expr {$XA+16.4}] 6.0 [expr {$XA+16.8}] 6.4
+}
+if {"tail" in $PARTS} {
+    STUB VBT -1.5
+    STUB VBC -3.0
+    STUB VDD -4.5
+    STUB VSS -6.0
+}
+SPINES
+if {$PARTS eq "tank"} {
     PORT TAIL m4 [expr {$XA-19}] -0.5 [expr {$XA-17}] 0.5
     PORT VSS m1 [expr {$XA-16.48}] 6 [expr {$XA-15.72}] 7
 }
