@@ -78,8 +78,12 @@ proc MOS {name type w l nf x y {orient 0}} {
     global MOSCELL
     set key "$type $w $l $nf"
     if {![info exists MOSCELL($key)]} {
-        set MOSCELL($key) [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
+        set c [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
             conn_gates 1 viagate 0 guard 0]
+        # the generator names cells by a short hash, which repeats over this many sizes:
+        # give each size its own name before the next one is made
+        set MOSCELL($key) [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+        cellname rename $c $MOSCELL($key)
         load core
     }
     set o [expr {$orient eq "0" ? "" : $orient}]
@@ -314,7 +318,10 @@ proc ROW {yc x0 items} {
                     STD $name $cell $xc $y0
                     foreach {pin net} [list A $A Y $Y] {
                         lassign $PIN($cell,$pin) px py
-                        v1 1 [expr {$xc+$px}] [expr {$y0+$py}]
+                        # Via1 inside the cell's pin (no Metal1 pad beyond it), Metal2 pad
+                        set vx [expr {$xc+$px}]; set vy [expr {$y0+$py}]
+                        R m2 [expr {$vx-0.15}] [expr {$vy-0.15}] [expr {$vx+0.15}] [expr {$vy+0.15}]
+                        R via1 [expr {$vx-0.1}] [expr {$vy-0.1}] [expr {$vx+0.1}] [expr {$vy+0.1}]
                         lappend up [list $net [expr {$xc+$px}] [expr {$y0+$py}]]
                     }
                     set xc [expr {$xc + $CELLW($cell)}]
@@ -466,6 +473,130 @@ proc draw_tail {y x0} {
     }
     return [ROWS $y $x0 $rows]
 }
+
+# --- switch array -------------------------------------------------------------------------------
+# switch_array: 14 PMOS switches, each turned so that its fingers run east-west and centred on
+# the P/N axis: every other contact combs west to its a bus, the rest east to its b bus
+# (mirrored about the axis), each bus a stack Metal2 to TopMetal2 over the switch, led on
+# TopMetal2 to the stripe's break pin at the edge (a west, b east).  Each switch's drivers sit
+# west of it in its own band: the kit pre-driver(s), the middle inverter (bits 10..13) and the
+# final inverter to VGON.  Finger widths are the netlist's per-finger widths rounded to 10 nm
+# (within 0.25%); the largest final inverters and bit 13's are drawn as two parallel parts.
+# Bands run from bit 13 (north, under the tail DAC) to bit 0.  Returns the south edge.
+#            switch: w nf   MP: w nf   MN: w nf   pre-driver   MPM: w nf   MNM: w nf
+set SWT {
+    0  {3.7 2}   {1.48 1} {1.33 1} sg13g2_buf_2  {} {}
+    1  {3.63 3}  {2.18 1} {1.96 1} sg13g2_buf_2  {} {}
+    2  {4.0 4}   {3.2 1}  {2.88 1} sg13g2_buf_2  {} {}
+    3  {4.68 5}  {2.34 2} {2.1 2}  sg13g2_buf_4  {} {}
+    4  {4.9 7}   {3.43 2} {3.08 2} sg13g2_buf_4  {} {}
+    5  {4.57 11} {3.35 3} {3.02 3} sg13g2_buf_8  {} {}
+    6  {4.91 15} {3.68 4} {3.32 4} sg13g2_buf_8  {} {}
+    7  {4.91 22} {3.6 6}  {3.89 5} sg13g2_buf_8  {} {}
+    8  {4.95 32} {3.96 8} {3.56 8} sg13g2_buf_16 {} {}
+    9  {4.94 47} {3.87 12} {3.8 11} sg13g2_buf_16 {} {}
+    10 {4.94 69} {3.78 18} {3.83 16} sg13g2_inv_16 {3.4 6} {3.4 4}
+    11 {4.99 100} {4.0 25} {3.91 23} sg13g2_inv_16 {3.75 8} {4.0 5}
+    12 {4.98 147} {3.96 37} {3.99 33} sg13g2_inv_16 {3.99 11} {3.66 8}
+    13 {4.99 215} {3.98 54} {3.94 49} sg13g2_inv_16 {3.79 17} {3.9 11}
+}
+proc draw_switch {yT x0} {
+    global SWT XA WC GEOM SPINE
+    foreach {k a b c d e f} $SWT {set S($k) [list $a $b $c $d $e $f]}
+    set ytop0 $yT
+    global BITS
+    foreach b $BITS {
+        lassign $S($b) sw mp mn pre mpm mnm
+        lassign $sw w nf
+        lassign $mp wp nfp
+        lassign $mn wn nfn
+        set p 0.51
+        # driver rows of this band
+        set P [list M MP$b pmos $wp 0.13 $nfp g$b VDD d$b]
+        set N [list M MN$b nmos $wn 0.13 $nfn g$b VGON d$b]
+        if {$b <= 8} {
+            set rows [list [list [list C [list xs$b $pre W$b d$b]] $P $N]]
+        } elseif {$b == 9} {
+            set rows [list [list [list C [list xs$b $pre W$b d$b]]] [list $P $N]]
+        } else {
+            lassign $mpm wpm nfpm
+            lassign $mnm wnm nfnm
+            set PM [list M MPM$b pmos $wpm 0.13 $nfpm d$b VDD e$b]
+            set NM [list M MNM$b nmos $wnm 0.13 $nfnm d$b VSS e$b]
+            set C [list C [list xs$b $pre W$b e$b xt$b $pre W$b e$b]]
+            if {$b == 10} {
+                set rows [list [list $C] [list $PM $NM] [list $P $N]]
+            } elseif {$b == 11} {
+                set rows [list [list $C] [list $PM $NM] [list $P] [list $N]]
+            } elseif {$b == 12} {
+                set rows [list [list $C] [list $PM $NM] [list $P] [list $N]]
+            } else {
+                set h1 [expr {$nfp / 2}]; set h2 [expr {$nfn / 2}]
+                set rows [list [list $C] [list $PM $NM] \
+                    [list [lreplace $P 1 1 MP${b}a] [lreplace [lreplace $P 5 5 $h1] 1 1 MP${b}b]] \
+                    [list [lreplace [lreplace $N 5 5 [expr {$nfn - $h2}]] 1 1 MN${b}a]] \
+                    [list [lreplace [lreplace $N 5 5 $h2] 1 1 MN${b}b]]]
+                set rows [lreplace $rows 2 2 [list [lreplace [lreplace $P 5 5 [expr {$nfp - $h1}]] 1 1 MP${b}a]] [list [lreplace [lreplace $P 5 5 $h1] 1 1 MP${b}b]]]
+            }
+        }
+        if {$b >= 9} {set SPINE(d$b) 7.6}
+        if {$b >= 10} {set SPINE(e$b) 6.6}
+        set SPINE(g$b) 8.6
+        # the switch and its buses: bus stack at least 3 um tall, its top 1 um under the band's
+        set hs [expr {$nf * $p + 0.2}]
+        set hb [expr {max($hs, 3.0)}]
+        set ys [expr {$yT - 1.0 - $hb/2.0}]
+        set y0 [expr {$ys + $nf * $p / 2.0}]
+        set yn [expr {$ys - $nf * $p / 2.0}]
+        set yg [expr {$y0 + 0.65}]
+        MOS SW$b pmos $w 0.13 $nf $XA $ys 90
+        set hw [expr {$w / 2.0}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set yk [expr {$y0 - $k * $p}]
+            if {$k % 2 == 0} {
+                R m2 [expr {$XA-4.5}] [expr {$yk-0.1}] [expr {$XA-$hw+0.2}] [expr {$yk+0.1}]
+            } else {
+                R m2 [expr {$XA+$hw-0.2}] [expr {$yk-0.1}] [expr {$XA+4.5}] [expr {$yk+0.1}]
+            }
+        }
+        foreach {x1 x2} [list [expr {$XA-9}] [expr {$XA-4}] [expr {$XA+4}] [expr {$XA+9}]] {
+            R m2 $x1 [expr {$yn-0.1}] $x2 [expr {$y0+0.1}]
+            V 2 [expr {$x1+0.1}] [expr {$yn}] [expr {$x2-0.1}] [expr {$y0}]
+            VS 3 6 $x1 [expr {$ys-$hb/2.0}] $x2 [expr {$ys+$hb/2.0}]
+        }
+        # leads on TopMetal2 to the edge, at most 30 um wide (no slits), centred on the switch
+        set hl [expr {min($hb, 30.0)}]
+        set l1 [expr {$ys-$hl/2.0}]; set l2 [expr {$ys+$hl/2.0}]
+        R m7 0 $l1 [expr {$XA-4}] $l2
+        R m7 [expr {$XA+4}] $l1 $WC $l2
+        PORT a$b m7 0 $l1 1 $l2
+        PORT b$b m7 [expr {$WC-1}] $l1 $WC $l2
+        puts $GEOM "switch $b w $w nf $nf hb $hb hl $hl xa $XA"
+        # gate: the west gate bar led north, Via1, Metal2 under the a bus, Metal3 to the g spine
+        set xg [expr {$XA - $hw - 0.22}]
+        R m1 [expr {$xg-0.08}] $y0 [expr {$xg+0.08}] [expr {$yg+0.2}]
+        R m1 [expr {$xg-0.18}] [expr {$yg-0.2}] [expr {$xg+0.18}] [expr {$yg+0.2}]
+        v1 1 $xg $yg
+        R m2 [expr {$XA-10.15}] [expr {$yg-0.15}] $xg [expr {$yg+0.15}]
+        v1 2 [expr {$XA-10}] $yg
+        R m3 [expr {$SPINE(g$b)-0.15}] [expr {$yg-0.15}] [expr {$XA-9.85}] [expr {$yg+0.15}]
+        v1 3 $SPINE(g$b) $yg
+        span g$b $SPINE(g$b) $yg
+        # driver rows under the gate line
+        set yr [ROWS [expr {$yg - 0.5}] $x0 $rows]
+        set yB [expr {min($yr, $ys - $hb/2.0 - 1.0)}]
+        set yT [expr {$yB - 1.0}]
+    }
+    # the switches' NWell and its tie (a strip east of the switches) to VDD at the south end
+    set ybot [expr {$yT - 2.0}]
+    R nwell [expr {$XA-3.4}] [expr {$ybot+0.5}] [expr {$XA+4.0}] [expr {$ytop0-0.2}]
+    TAP nsd [expr {$XA+3.2}] [expr {$ybot+0.8}] [expr {$XA+3.7}] [expr {$ytop0-0.5}]
+    VS 1 2 [expr {$XA+3.25}] [expr {$ybot+0.95}] [expr {$XA+3.65}] [expr {$ybot+1.35}]
+    R m3 [expr {$SPINE(VDD)-0.8}] [expr {$ybot+0.85}] [expr {$XA+3.7}] [expr {$ybot+1.45}]
+    V 3 [expr {$SPINE(VDD)-0.3}] [expr {$ybot+0.95}] [expr {$SPINE(VDD)+0.3}] [expr {$ybot+1.35}]
+    span VDD $SPINE(VDD) [expr {$ybot+1.15}]
+    return $ybot
+}
 # --- the core -----------------------------------------------------------------------------------
 set XA 47.5
 set WC 80.0
@@ -481,10 +612,18 @@ set i 0
 foreach n {XB X0 X1 X2 X3 X4} {set SPINE($n) [expr {19.0 + 1.6*$i}]; set SPINEW($n) 1.2; incr i}
 set SPINE(TAIL) [list [expr {$XA-18}] [expr {$XA+18.5}]]; set SPINEW(TAIL) 2.0
 
-set ytail 0
+set BITS [expr {[info exists env(CORE_BITS)] ? $env(CORE_BITS) : {13 12 11 10 9 8 7 6 5 4 3 2 1 0}}]
+set SPINE(VGON) 5.6; set SPINEW(VGON) 0.6
+set ybot -1.0
 if {"tail" in $PARTS} {
     set ybot [draw_tail -1.0 29.0]
     puts "tail DAC: [expr {-1.0 - $ybot}] um tall"
+}
+if {"switch" in $PARTS} {
+    set yt $ybot
+    set ybot [draw_switch [expr {$ybot - 3.0}] 10.0]
+    puts "switch array: [expr {$yt - $ybot}] um tall"
+    STUB VGON [expr {$ybot + 3.0}]
 }
 if {"tank" in $PARTS} {
     set YTOP [draw_top $XA 0]
@@ -503,10 +642,6 @@ if {"tail" in $PARTS} {
     STUB VSS -6.0
 }
 SPINES
-if {$PARTS eq "tank"} {
-    PORT TAIL m4 [expr {$XA-19}] -0.5 [expr {$XA-17}] 0.5
-    PORT VSS m1 [expr {$XA-16.48}] 6 [expr {$XA-15.72}] 7
-}
 
 select top cell
 puts "core: bbox [box values], drawn in [expr {[exec date +%s] - $t0}] s"
