@@ -11,18 +11,42 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists test signoff blocks fit plots hold crossings clean
+.PHONY: all netlists layout layout-plot test signoff blocks fit plots hold crossings clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
-netlists: $(NETLISTS) build/xschem/switch_bias_open.spice build/layout/core.spice $(VVP)
+netlists: $(NETLISTS) build/xschem/switch_bias_open.spice build/layout/core.spice $(VVP) \
+  build/layout/core.gds
 
-# The core as the sign-off simulates and compares it: the hand-written level spice/core.spice with
-# the netlists of its four leaves (gain cell, tail DAC, tank capacitor, switch array).
+# The core as the sign-off compares and simulates it (LVS's schematic): the hand-written level
+# spice/core.spice without estimated wire loads (CW*: the drawn core's extraction replaces them)
+# and the netlists of its four leaves (gain cell, tail DAC, tank capacitor, switch array).
 CORE_LEAVES := $(addprefix build/xschem/,gain_cell.spice tail_dac.spice tank_cap.spice switch_array.spice)
 build/layout/core.spice: spice/core.spice $(CORE_LEAVES)
 	@mkdir -p build/layout
-	cat $^ > $@
+	grep -v '^CW' spice/core.spice > $@
+	cat $(CORE_LEAVES) >> $@
+
+# The drawn core: Magic in batch draws it from the kit's generators and cells (layout/core.tcl,
+# about 10 s) into build/layout/core.gds, with the leads' geometry; layout/leads.py turns that
+# into their resistances, spice/core_leads.spice (committed, generated).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds spice/core_leads.spice
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^core:' build/layout/magic.log
+	@test -s $@ -a -s build/layout/core_geom.txt || { echo "magic wrote no core.gds"; exit 1; }
+build/layout/core_geom.txt: build/layout/core.gds
+spice/core_leads.spice: build/layout/core_geom.txt layout/leads.py
+	$(PYTHON) layout/leads.py build/layout/core_geom.txt > $@.tmp && mv $@.tmp $@
+
+# The layout's picture for the documentation (KLayout's Python module, the kit's layer colours).
+PYTHON_EXE ?= python3
+layout-plot: doc/plots/core_layout.png
+doc/plots/core_layout.png: build/layout/core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/core.gds $@
 
 # Leaf cells: xschem netlists each schematic as a .subckt with the kit's symbols.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

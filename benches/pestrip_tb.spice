@@ -6,6 +6,7 @@
 * impedances (100 ohm; 50 ohm for the clock) with 50 ps edges; the outputs carry 50 fF per side.
 .include $ROOT/spice/pestrip.spice
 .include $ROOT/spice/stripe_inductor.spice
+.include $ROOT/spice/core_leads.spice
 .include $ROOT/spice/trim_logic.spice
 .param vref=0.169 ctank=1.66p
 VDD VDD 0 {vdd}

@@ -1,12 +1,13 @@
 tank_ac: the tank's resonance at every tail code, all-off and all-on words, and its own Q2
-* core + stripe_inductor + bias + switch_bias, with the buffer and the detector on the tank as in
-* pestrip.
+* core + its drawn leads (core_leads) + stripe_inductor + bias + switch_bias, with the buffer and
+* the detector on the tank as in pestrip.
 * AC current across P-N; Z = v(P) - v(N).  With EN high the gain cell's negative conductance is
 * across the tank (Z at 180 degrees at resonance), so the resonance is taken at the peak of |Z|
 * (pestrip.q2, in the post script).  One more AC per end word with EN low gives the tank's own Q2: the
 * tail off, switch_bias still on (it runs whenever IBIAS flows), so Ron is the working one.
 * Each sweep is written to z_w<0|1>_<code>.txt for the post script pestrip.post_tank_ac.
 .include $ROOT/spice/stripe_inductor.spice
+.include $ROOT/spice/core_leads.spice
 .param en=1 wv=0 tc=0
 VDD VDD 0 {vdd}
 VEN ENS 0 {en*vdd}
@@ -35,7 +36,9 @@ VTC2 TC2 0 {vdd*(floor(tc/4)-2*floor(tc/8))}
 VTC3 TC3 0 {vdd*(floor(tc/8)-2*floor(tc/16))}
 VTC4 TC4 0 {vdd*(floor(tc/16)-2*floor(tc/32))}
 XCORE P N a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 W13 W12 W11 W10 W9 W8 W7 W6 W5 W4 W3 W2 W1 W0 VBT VBC VGON EN TC4 TC3 TC2 TC1 TC0 VDD 0 core
-XL P N VDD a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 stripe_inductor
+* the drawn series resistance of P, N and the 28 switch leads (spice/core_leads.spice, from the layout)
+XLEADS P N a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 LP LN la13 la12 la11 la10 la9 la8 la7 la6 la5 la4 la3 la2 la1 la0 lb13 lb12 lb11 lb10 lb9 lb8 lb7 lb6 lb5 lb4 lb3 lb2 lb1 lb0 core_leads
+XL LP LN VDD la13 la12 la11 la10 la9 la8 la7 la6 la5 la4 la3 la2 la1 la0 lb13 lb12 lb11 lb10 lb9 lb8 lb7 lb6 lb5 lb4 lb3 lb2 lb1 lb0 stripe_inductor
 XBIAS IBIAS EN VBT VBC VBB VBD VBS VDD 0 bias
 XSB VBS VGON VDD 0 switch_bias
 XBUF P N OUTP OUTN VBB VDD 0 cml_buffer

@@ -109,12 +109,12 @@ proc STD {name cell x y} {
 }
 
 # --- tank and gain cell -------------------------------------------------------------------------
-# Block from y = yb to the north edge YTOP = yb + 57.5, on the axis XA.
+# Block from y = yb to the north edge YTOP = yb + 69.5, on the axis XA.
 proc draw_top {XA yb} {
     global GEOM
-    set YTOP [expr {$yb + 57.5}]
-    set yc [expr {$YTOP - 17.0}]    ;# tank capacitors' centre line
-    set yu1 [expr {$YTOP - 40.0}]   ;# gain cell, north row (drains up to P1/N1)
+    set YTOP [expr {$yb + 69.5}]
+    set yc [expr {$YTOP - 21.5}]    ;# tank capacitors' centre line
+    set yu1 [expr {$YTOP - 52.0}]   ;# gain cell, north row (drains up to P1/N1)
     set yu2 [expr {$yu1 - 8.8}]     ;# south row, mirrored (drains down to P2/N2)
     # tank_cap: C1 (top plate P, bottom N) west, C2 (top N, bottom P) east, mirrored about the
     # axis: each side carries one top and one bottom plate.  18.2 um square, 1.5 fF/um2.
@@ -128,13 +128,24 @@ proc draw_top {XA yb} {
     # top plates to the TopMetal2 lines (TopVia2 over the plates' TopMetal1)
     V 6 [expr {$XA-19}] [expr {$yc-8.4}] [expr {$XA-3}] [expr {$yc+8.4}]
     V 6 [expr {$XA+3}] [expr {$yc-8.4}] [expr {$XA+19}] [expr {$yc+8.4}]
-    # bottom plates crossed over: C1's Metal5 north to the N line, C2's south to the P line
+    # bottom plates crossed over: C1's Metal5 north to the N line, C2's south to the P line, each
+    # a 9 um strip of Metal5 with TopMetal1 on it (TopVia1 all along; 1.9 um from the top plates'
+    # TopMetal1, 1.9 um from the MIM), TopVia2 up (4 rows) where it runs under its line
     R m5 [expr {$XA-20.7}] [expr {$yc+9.5}] [expr {$XA-1.3}] [expr {$yc+11.2}]
-    R m5 [expr {$XA-20.7}] [expr {$yc+11}] [expr {$XA+19}] [expr {$yc+14}]
-    VS 5 6 [expr {$XA+3}] [expr {$yc+11.1}] [expr {$XA+18.5}] [expr {$yc+13.9}]
+    R m5 [expr {$XA-20.7}] [expr {$yc+11}] [expr {$XA+19}] [expr {$yc+20}]
+    V 5 [expr {$XA-20.4}] [expr {$yc+11.1}] [expr {$XA+18.7}] [expr {$yc+19.9}]
+    V 6 [expr {$XA+3}] [expr {$yc+11.1}] [expr {$XA+18.5}] [expr {$yc+19.9}]
     R m5 [expr {$XA+1.3}] [expr {$yc-11.2}] [expr {$XA+20.7}] [expr {$yc-9.5}]
-    R m5 [expr {$XA-19}] [expr {$yc-14}] [expr {$XA+20.7}] [expr {$yc-11}]
-    VS 5 6 [expr {$XA-18.5}] [expr {$yc-13.9}] [expr {$XA-3}] [expr {$yc-11.1}]
+    R m5 [expr {$XA-19}] [expr {$yc-20}] [expr {$XA+20.7}] [expr {$yc-11}]
+    V 5 [expr {$XA-18.7}] [expr {$yc-19.9}] [expr {$XA+20.4}] [expr {$yc-11.1}]
+    V 6 [expr {$XA-18.5}] [expr {$yc-19.9}] [expr {$XA-3}] [expr {$yc-11.1}]
+    # lead records (layout/leads.py): TopMetal2 from the plates' centre line to the edge, the top
+    # plate's TopVia2 array, the bottom plate's strip from the cap's centre to its TopVia2 array
+    puts $GEOM "tm2run P [expr {$YTOP-$yc}] 16.5"
+    puts $GEOM "via P 6 16 16.8"
+    puts $GEOM "strip P 21.75 9 19.4 8.8"
+    puts $GEOM "via P 6 15.5 8.8"
+    puts $GEOM "pair P [expr {$yc-($yu1+$yu2)/2.0}] 16.5"
     # P and N: TopMetal2, 16.5 wide, 5 apart (the wide-line spacing), from the pair to the edge
     R m7 [expr {$XA-19}] [expr {$yu2-5.5}] [expr {$XA-2.5}] $YTOP
     R m7 [expr {$XA+2.5}] [expr {$yu2-7.9}] [expr {$XA+19}] $YTOP
@@ -571,7 +582,7 @@ proc draw_switch {yT x0} {
         R m7 [expr {$XA+4}] $l1 $WC $l2
         PORT a$b m7 0 $l1 1 $l2
         PORT b$b m7 [expr {$WC-1}] $l1 $WC $l2
-        puts $GEOM "switch $b w $w nf $nf hb $hb hl $hl xa $XA"
+        puts $GEOM "switch $b $w $nf $hb $hl $XA $WC"
         # gate: the west gate bar led north, Via1, Metal2 under the a bus, Metal3 to the g spine
         set xg [expr {$XA - $hw - 0.22}]
         R m1 [expr {$xg-0.08}] $y0 [expr {$xg+0.08}] [expr {$yg+0.2}]
