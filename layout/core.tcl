@@ -74,15 +74,15 @@ proc NETLABEL {name layer x1 y1 x2 y2} {
 # contact to w/2 - 0.03, Metal1 gate bars w/2 + 0.14 to w/2 + 0.30 from the centre joining the
 # gates over the contacts' span, the pmos NWell 0.46 beyond the end contacts and 0.31 beyond w/2.
 array set MOSCELL {}
-proc MOS {name type w l nf x y {orient 0}} {
+proc MOS {name type w l nf x y {orient 0} {vias {}}} {
     global MOSCELL
-    set key "$type $w $l $nf"
+    set key "$type $w $l $nf $vias"
     if {![info exists MOSCELL($key)]} {
         set c [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
-            conn_gates 1 viagate 0 guard 0]
+            conn_gates 1 viagate 0 guard 0 {*}$vias]
         # the generator names cells by a short hash, which repeats over this many sizes:
         # give each size its own name before the next one is made
-        set MOSCELL($key) [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+        set MOSCELL($key) [string map {. p} "${type}_w${w}_l${l}_nf${nf}[expr {$vias eq {} ? {} : {_end}}]"]
         cellname rename $c $MOSCELL($key)
         load core
     }
@@ -560,7 +560,9 @@ proc draw_switch {yT x0} {
         set y0 [expr {$ys + $nf * $p / 2.0}]
         set yn [expr {$ys - $nf * $p / 2.0}]
         set yg [expr {$y0 + 0.65}]
-        MOS SW$b pmos $w 0.13 $nf $XA $ys 90
+        # Via1 and Metal2 on each contact only at the end towards its own bus (a third of the
+        # finger): a and b strips never run side by side over the fingers (less C across it)
+        MOS SW$b pmos $w 0.13 $nf $XA $ys 90 {viadrn +33 viasrc -33}
         set hw [expr {$w / 2.0}]
         for {set k 0} {$k <= $nf} {incr k} {
             set yk [expr {$y0 - $k * $p}]

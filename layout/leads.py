@@ -67,14 +67,15 @@ def switch_lead(side, w, nf, hb, hl, xa, wc):
     r, n = via(2, BUS - 0.2, nf * PITCH)
     r_vias += r
     vtxt.append(f"{n} Via2")
-    # the comb: Metal2 strips 0.2 um wide from the bus to the fingers, a third of the finger's
-    # run (current taken off evenly), each with its column of Via1 down to the contacts
+    # the comb: Metal2 strips 0.2 um wide from the bus over the third of each finger next to it,
+    # a column of Via1 there, then the contact's Metal1 (0.3 um) along the finger with the current
+    # taken off evenly (a third of its run)
     strips = nf // 2 + 1 if side == "a" else (nf + 1) // 2
-    run = (4.0 - w / 2.0) + w / 3.0
-    r1, n1 = via(1, 0.2, w - 0.16)
-    r_strip = SHEET["M2"] * run / 0.2 + r1
+    run = (4.0 - w / 2.0) + w / 6.0
+    r1, n1 = via(1, 0.2, (w - 0.16) / 3.0)
+    r_strip = SHEET["M2"] * run / 0.2 + r1 + SHEET["M1"] * w / 0.3 / 3.0
     r_comb = r_strip / strips
-    parts.append(f"{strips} Metal2 strips 0.2 um x {run:.2f} um with {n1} Via1 each")
+    parts.append(f"{strips} Metal2 strips 0.2 um x {run:.2f} um with {n1} Via1 each, Metal1 0.3 um x {w:.2f} um")
     total = r_tm2 + r_bus + r_vias + r_comb
     text = f"{'; '.join(parts)}; vias {', '.join(vtxt)}"
     return total, text

@@ -246,3 +246,17 @@ well within the 5 ns before the comparator strobes), where VBC's pass gates are 
 - With all 14 gates timed, middle bits' edges reached 192 ps at slow_hot (pre-drivers too small
   for the final inverters). Fix: pre-drive at least a quarter of the inverter's input, three
   stages on bits 10 to 13: 95 to 99 ps at slow_hot.
+
+## Core layout: the first drawings that failed LVS or DRC (layout/core.tcl, signoff extract / drc)
+- The gain cell's nets matched but its bodies sat on a net of their own ("untied_substrate"):
+  the substrate ties were drawn as the kit's ptap type, which the kit's Magic LVS extraction
+  does not take as substrate. Fix: substrate ties in psubdiff (psd/psc), NWell ties in nsubdiff.
+- With the switch array added, bit 1's steering lines, its cascodes and its kit cells shorted to
+  VBC, and only when bit 11's band was drawn. Cause: the kit's generator names each device cell
+  by a short hash of its parameters, and bit 11's middle inverter hashed to the name of a tail
+  cascode's cell, which was then drawn over with the other device. Fix: each generated cell is
+  renamed to its own size (type, w, l, nf) before the next is made; LVS then matched.
+- Kit cells' pins: a Via1 with its 0.3 um Metal1 pad stood 0.02 um outside buf_2's narrow X pin,
+  under Metal1 spacing (M1.b, six places). Fix: on kit pins only the cut and the Metal2 pad.
+- A one-finger device's far gate contact alone is 0.08 um2 of Metal1, under M1.d (23 places).
+  Fix: that contact's Metal1 grown away from the device to 0.13 um2.
