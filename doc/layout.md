@@ -5,7 +5,9 @@ device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) and the kit's sta
 from its GDS: `make layout` writes `build/layout/core.gds` (about 10 s) and the leads' geometry,
 from which `layout/leads.py` writes `spice/core_leads.spice`. `make layout-plot` draws
 `doc/plots/core_layout.png` (`layout/plot_layout.py`, KLayout's module, the kit's layer colours:
-Activ, GatPoly, NWell, Metal1 to TopMetal2, MIM) from that GDS.
+Activ, GatPoly, NWell, Metal1 to TopMetal2, MIM) from that GDS; the committed picture is of the
+layout of commit d6153a1, north up, the tank at the top, the switch column along the axis with
+its TopMetal2 leads running to both edges.
 
 The drawing matches the present leaf netlists (gain_cell, tank_cap, tail_dac, switch_array)
 device for device. Parallel parts: the tail cascodes MSB (2 x 42 fingers), MS3 (2 x 16), MS4 and
@@ -94,7 +96,7 @@ each contact's bus end), a0 9 fF (estimated 3 fF a lead).
 ## Results
 
 One whole run of the core's configuration, `signoff run signoff/core.toml -j 2` (layout/core.tcl
-at the commit that added this note's figures' drawing, Via1 at the switches' bus ends), extracted
+of commit d6153a1, Via1 at the switches' bus ends), extracted
 layout, capacitance only, with spice/core_leads.spice in the bench: **SIGNOFF PASS**, 22 minutes
 on a loaded machine.
 
