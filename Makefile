@@ -11,12 +11,12 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists layout layout-plot test signoff blocks fit plots hold crossings clean
+.PHONY: all netlists extracted layout layout-plot test signoff blocks fit plots hold crossings clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
 netlists: $(NETLISTS) build/xschem/switch_bias_open.spice build/layout/core.spice $(VVP) \
-  build/layout/core.gds
+  build/layout/core.gds build/extracted/core_merged.spice
 
 # The core as the sign-off compares and simulates it (LVS's schematic): the hand-written level
 # spice/core.spice without estimated wire loads (CW*: the drawn core's extraction replaces them)
@@ -41,6 +41,17 @@ build/layout/core.gds: layout/core.tcl
 build/layout/core_geom.txt: build/layout/core.gds
 spice/core_leads.spice: build/layout/core_geom.txt layout/leads.py
 	$(PYTHON) layout/leads.py build/layout/core_geom.txt > $@.tmp && mv $@.tmp $@
+
+# The drawn core's extraction (Magic, capacitance only: signoff extract), with each transistor's
+# fingers joined again into one multi-finger instance (layout/merge_fingers.py): the netlist that
+# signoff/pestrip.toml simulates for core, and the make targets outside the sign-off (fit, plots,
+# hold) with it.
+extracted: build/extracted/core_merged.spice
+build/extracted/core.spice: build/layout/core.gds build/layout/core.spice
+	signoff extract signoff/pestrip.toml core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< > $@.tmp && mv $@.tmp $@
 
 # The layout's picture for the documentation (KLayout's Python module, the kit's layer colours).
 PYTHON_EXE ?= python3

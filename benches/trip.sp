@@ -28,13 +28,15 @@ trip bench: the differential tank swing at which the comparator first says the s
 * goes to 1 in the window, or if a measurement fails. (Strobe 0, at the 5% higher start, is not judged.)
 * trip_settle_ns: after the 5% down-step at 10 ns, the time until DET - REF_DET stays within 0.7 mV
 * (2 mV of differential swing through the detector's gain of about 0.33) of its value at the strobe.
-* Window: 0.410 to 0.518 V in 4 mV steps: the slow_cold mean (about 0.466 V) - 5 sigma (about 9 mV,
-* 4 seeds) on the low side, the typical trip (0.472 V) plus its corner drift on the high side. Transient
+* Window: from alo = 2.52 VREF (0.426 V at VREF = 0.169 V) up 26 steps of 4 mV: the staircase level
+* where the run without mismatch trips at slow_cold (about 0.486 V; the measured swing there is 0.473
+* V) less 60 mV, more than 4 sigma of the 40 seeds (12.1 mV), on the low side; that level plus 44 mV
+* on the high side.  The trip scales with VREF (the detector's ratios), so the window does.  Transient
 * steps of 6 ps (14 per period): the detector's hold node moves less than 0.1 mV against 1 ps steps; a
 * run takes about 1.5 minutes of CPU, as it stops once the trip is found.
 
 .param vref = 0.169
-.param alo = 0.410
+.param alo = {2.52*vref}
 .param astep = 0.004
 .param nstep = 27
 .param a0 = {1.05*alo}

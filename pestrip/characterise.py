@@ -6,12 +6,13 @@ do in the oscillator and in the AC bench of the whole tank.  That level sets the
 Vsg, and so their Ron: at slow_hot (ss, 1.08 V, 85 C) 0.8 mV less Vsg raises Ron by about 0.2%,
 which moved the all-on word by about 27 ppm when the switches were read at VDD.
 
-tank(): the admittance across P-N of everything on the tank but the inductor and the switches,
+tank(): the admittance across P-N (the inductor's side of the core's leads) of everything on the
+tank but the inductor and the switches,
 C from the running core (EN high, tail at mid code, its own bias) and G with EN low (the tank's own
 loss, without the gain cell's negative conductance); it finds the DC level first.
 
-switches(): the transistor-level switch array inside core, with the loads of its 28 leads (the
-estimated wire loads, or the drawn core's extraction), driven from the word pins at CMOS levels.
+switches(): the transistor-level switch array inside core (the drawn core's extraction in the
+sign-off) behind its drawn leads (spice/core_leads.spice), driven from the word pins at CMOS levels.
 Each switch's break a[b]-b[b] is driven in antiphase about the tank's DC level, as the tank's
 differential mode drives it, so the admittance read is the one in series with the stripe: the
 mean of the currents into its two sides over V_a - V_b, the direct path plus half of each side's
@@ -31,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import Corner, run
+from .ngspice import ROOT, Corner, run
 from .stripes import N_BITS, StripeModel, Switches, Tank
 from .wave import read_wrdata
 
@@ -133,11 +134,18 @@ TANK_CODE = 16  # tail code at which the running core's capacitance is read
 
 
 def _core_instance() -> str:
+    """The core on its own nodes (CP, CN, ca*, cb*) and its drawn leads (spice/core_leads.spice)
+    out to the nodes that the stripes join: P, N, a*, b*.  So every admittance read at P, N or a
+    break carries the leads' series resistance, as the inductor sees it."""
     a = " ".join(f"a{b}" for b in reversed(range(N_BITS)))
     bb = " ".join(f"b{b}" for b in reversed(range(N_BITS)))
+    ca = " ".join(f"ca{b}" for b in reversed(range(N_BITS)))
+    cb = " ".join(f"cb{b}" for b in reversed(range(N_BITS)))
     w = " ".join(f"W{b}" for b in reversed(range(N_BITS)))
     tc = " ".join(f"TC{k}" for k in reversed(range(5)))
-    return f"XCORE P N {a} {bb} {w} VBT VBC VGON EN {tc} VDD 0 core"
+    return (f".include {ROOT / 'spice/core_leads.spice'}\n"
+            f"XCORE CP CN {ca} {cb} {w} VBT VBC VGON EN {tc} VDD 0 core\n"
+            f"XLEADS CP CN {ca} {cb} P N {a} {bb} core_leads")
 
 
 def surroundings(en: str = "{en*vdd}", words: str = "0") -> str:
@@ -159,10 +167,11 @@ VREF VREF 0 0.169
 {_core_instance()}
 XBIAS IBIAS EN VBT VBC VBB VBD VBS VDD 0 bias
 XSB VBS VGON VDD 0 switch_bias
-XBUF P N OUTP OUTN VBB VDD 0 cml_buffer
+* the buffer and the detector on the core's side of the leads, as in pestrip
+XBUF CP CN OUTP OUTN VBB VDD 0 cml_buffer
 COP OUTP 0 50f
 CON OUTN 0 50f
-XDET P N VREF DET REF_DET VBD VDD 0 peak_detector
+XDET CP CN VREF DET REF_DET VBD VDD 0 peak_detector
 """
 
 

@@ -78,9 +78,9 @@ class Corner:
         return cls(name, vdd, temp, header, netlist, folder)
 
 
-# The core as the make targets outside the sign-off simulate it: the hand-written level with its
-# four leaves (make netlists writes it).
-CORE_NETLIST = ROOT / "build/layout/core.spice"
+# The core as the make targets outside the sign-off simulate it, as the sign-off does: the drawn
+# core's extraction, capacitance only, its fingers joined (make netlists).
+CORE_NETLIST = ROOT / "build/extracted/core_merged.spice"
 CORE_LEAVES = ("gain_cell", "tail_dac", "tank_cap", "switch_array")
 
 
@@ -90,7 +90,8 @@ def local_netlists() -> list[Path]:
     leaves = [p for p in sorted((ROOT / "build/xschem").glob("*.spice"))
               if p.stem not in CORE_LEAVES]
     if not leaves or not CORE_NETLIST.exists():
-        raise RuntimeError("netlists missing in build/xschem or build/layout (run make netlists)")
+        raise RuntimeError("netlists missing in build/xschem or build/extracted "
+                           "(run make netlists)")
     return leaves + [CORE_NETLIST]
 
 
