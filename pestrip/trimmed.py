@@ -10,6 +10,7 @@ d_cosim can't be started again after an ngspice `reset`.
 """
 from __future__ import annotations
 
+import re
 from typing import Callable
 
 from .ngspice import ROOT, Corner, at_tester, deck_body, run, run_side_by_side
@@ -18,13 +19,24 @@ TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 
 
+_WON = re.compile(r"^\.param won = 0$", re.M)
+
+
+def trim_body(won: int) -> str:
+    """benches/trim.sp with its word set: won = 0 all-off, 1 all-on.  The deck's own line
+    `.param won = 0` is replaced (ngspice keeps the last of two .param lines for one name, so a
+    line put before it would be overridden); fails unless that line stands there once."""
+    body, n = _WON.subn(f".param won = {won}", deck_body(ROOT / "benches/trim.sp"))
+    if n != 1:
+        raise RuntimeError("benches/trim.sp: the line '.param won = 0' was not found once")
+    return body
+
+
 def tester_trim(corner: Corner) -> tuple[int, int]:
     """FOUND of the search at all-off and at all-on, at the tester's conditions: two ngspice
     processes side by side, one search each."""
     tester = at_tester(corner, TESTER_VDD, TESTER_TEMP)
-    body = deck_body(ROOT / "benches/trim.sp")
-    jobs = [(tester, f"trim_{tag}", f".param won={won}\n{body}")
-            for won, tag in ((0, "off"), (1, "on"))]
+    jobs = [(tester, f"trim_{tag}", trim_body(won)) for won, tag in ((0, "off"), (1, "on"))]
     return tuple(decode(v, TESTER_VDD) for v in run_side_by_side(jobs))
 
 
@@ -52,7 +64,8 @@ def fused(found: tuple[int, int]) -> int:
 
 
 def code_params(code: int, params: str = "") -> str:
-    """The .param line that sets TRIM_WORD = code (c4..c0), with more parameters."""
+    """The .param line that sets TRIM_WORD = code (c4..c0), with more parameters; the deck after
+    it must not set them again (ngspice keeps the last)."""
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} out of range")
     bits = " ".join(f"c{k}={(code >> k) & 1}" for k in range(5))

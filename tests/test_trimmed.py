@@ -75,3 +75,12 @@ def test_cosim_program_is_copied_under_a_lower_case_name(tmp_path):
     assert (run / "cosim_trim_sar.vvp").read_text() == "program"
     with pytest.raises(RuntimeError):
         local_cosim(body.replace("Trim_SAR", "absent"), run)
+
+
+def test_trim_body_sets_the_word_in_place():
+    """The all-on search must run with won = 1: the deck's own `.param won = 0` is replaced, not
+    preceded (ngspice keeps the last .param of a name)."""
+    from pestrip.trimmed import trim_body
+    for won in (0, 1):
+        lines = [ln for ln in trim_body(won).splitlines() if ln.startswith(".param won")]
+        assert lines == [f".param won = {won}"]

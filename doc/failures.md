@@ -298,3 +298,16 @@ well within the 5 ns before the comparator strobes), where VBC's pass gates are 
   under Metal1 spacing (M1.b, six places). Fix: on kit pins only the cut and the Metal2 pad.
 - A one-finger device's far gate contact alone is 0.08 um2 of Metal1, under M1.d (23 places).
   Fix: that contact's Metal1 grown away from the device to 0.13 um2.
+
+## The all-on trim search ran with the all-off word
+Seen: four words given to the whole bench as `.param wd=...` before its deck all ran the deck's
+own default word (the same swing and frequency in every window). The same pattern set the trim's
+word: `.param won=1` put before benches/trim.sp, whose own line `.param won = 0` came later.
+Cause: ngspice keeps the last `.param` of a name, so every all-on search since the trim became two
+parallel runs searched at the all-off word; FOUND all-on equalled FOUND all-off in every run
+(16 / 16 typical, 17 / 17 slow corners, 12 / 12 fast_cold on the schematic; 27, 29, 29, 24 on the
+extraction).
+Fix: pestrip.trimmed.trim_body replaces the deck's `.param won = 0` line (and fails unless it
+stands there once); the test test_trim_body_sets_the_word_in_place holds it. The fused code did
+not change where the all-off word is the lower-R_p end, as it is at every corner on the extracted
+core (R_p all-on / all-off 1.10 to 1.36, steps).
