@@ -48,7 +48,7 @@ spice/core_leads.spice: build/layout/core_geom.txt layout/leads.py
 # hold) with it.
 extracted: build/extracted/core_merged.spice
 build/extracted/core.spice: build/layout/core.gds build/layout/core.spice
-	signoff extract signoff/pestrip.toml core
+	signoff extract signoff/core.toml core
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< > $@.tmp && mv $@.tmp $@
