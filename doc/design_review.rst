@@ -4,9 +4,10 @@ pestrip: review table
 Each finding of the design reviews (of the plan: DR1 to DR12; second review: R2.1 to R2.3; after
 the first landing: R3.1 to R3.9), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it with its figure. "Schematic" figures are transistor-level
-ngspice runs of the xschem leaf cells with estimated wire loads; "model" figures are the stripe
-network solve fed by schematic admittances. No figure here comes from an extracted layout: the
-core's drawing does not match the present tail DAC and switch array yet (pending core-layout).
+ngspice runs of the xschem leaf cells with estimated wire loads, from before the core was drawn;
+"extracted" figures are runs with the drawn core's extraction (capacitance only, fingers joined)
+and its leads' drawn resistance, the other blocks as schematics; "model" figures are the stripe
+network solve fed by admittances read from the same netlists.
 Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "CI" is
 `signoff run signoff/pestrip.toml` inside .ci/run on a clean clone.
 
@@ -102,7 +103,10 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - capacitance-only extraction hides series loss
      - high
      - series R of P, N, plates and leads in every extracted run
-     - not built: no extracted core is simulated yet (pending core-layout)
+     - spice/core_leads.spice, computed from the drawn metal and vias by layout/leads.py: P and N
+       39.9 mohm each (plates lumped in), bit 13's leads 85 / 80 mohm, bit 0's 3.7 / 6.0 ohm; in
+       tank_ac, pestrip and the characterisation (doc/layout.md). Typical values at every corner
+       (pending leads-corner). R_p on the extraction 91 (slow_hot) to 186 ohm (steps, model)
    * - R3.1
      - the tail current follows the supply (+/-12%)
      - high

@@ -42,7 +42,7 @@ def cells() -> list[Path]:
 
 def words_deck(words: list[int]) -> str:
     """pestrip_tb with the words in sequence: word i from T_FIRST + i SLOT (the first from 0)."""
-    lines = [".include $ROOT/benches/pestrip_tb.spice", "VREQ REQS 0 0"]
+    lines = [deck_body(ROOT / "benches/pestrip_tb.spice", 1), "VREQ REQS 0 0"]
     for b in range(N_BITS):
         pts = []
         for i, w in enumerate(words):
