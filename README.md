@@ -44,42 +44,48 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Figures from single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`) of this
-design, schematic (transistor-level ngspice on the xschem netlists with estimated wire loads) or
-model (the stripe-network solve fed by schematic runs at that corner), all from before the core
-was drawn. The core is now drawn (layout/core.tcl, doc/layout.md): signoff/pestrip.toml simulates
-its extraction (capacitance only) with the drawn series resistance of its leads
-(spice/core_leads.spice), and signoff/core.toml judges its DRC, LVS and core_band_high; the
-table's figures have not been run again on the extraction.
-Corners: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V -20 C; fast_cold ff
-1.32 V -20 C. CI runs `signoff run` on every corner; its last line is SIGNOFF OPEN until every row
-of signoff/pending is closed, and only SIGNOFF PASS is signed off.
+Figures from single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`, 23 December
+2026) of this design with the drawn core: "extracted" means transistor-level ngspice with the
+core's extraction (Magic, capacitance only, each transistor's fingers joined again:
+layout/merge_fingers.py) and its leads' drawn series resistance (spice/core_leads.spice), the
+other blocks from their xschem schematics; "model" means the stripe-network solve fed by
+admittances read from that same netlist at the corner; "schematic" marks figures from before the
+core was drawn. Corners: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V
+-20 C; fast_cold ff 1.32 V -20 C. CI runs `signoff run` on every corner of both configurations; its
+last line is SIGNOFF OPEN while what fails stands in signoff/pending, and only SIGNOFF PASS is
+signed off.
 
 | row | requirement | figure (corner) | from | status |
 |---|---|---|---|---|
-| band_low, band_high | all-off <= 11.98 GHz, all-on >= 12.15 GHz | f_off 11.77 GHz (fast_cold), f_on 12.31 GHz (slow_hot), solve | steps (model); tank_ac in CI | met in the solve |
-| mean_step | <= 10 ppm | 6.1 (typical) to 6.8 ppm (fast_cold) | steps, model | met |
-| max_step (stretch) | <= 26 ppm | 34 to 47 ppm | steps, model | missed (stretch) |
-| swing_min, swing_max | 0.4 to 0.7 V after trim | 0.482 to 0.549 V (typical); 0.243 V (slow_cold, all-on word) | whole, schematic | swing_min pending |
-| power | <= 26 mW at typical | 22.9 mW | whole, schematic | met |
-| function_typ, function | cover margin >= 0 | 487 MHz (typical), 223 MHz (slow_cold) | whole, schematic | met where run |
-| startup | <= 20 ns at slow | 13.1 ns (slow_cold, fixed code 20), 11.8 ns (typical) | start-up deck, schematic | see CI |
-| detector_loop | phase margin >= 45 deg | 55 to 65 deg (58.5 typical after the bias change) | det_loop, schematic | met |
-| trip_mismatch | sigma <= 16.67 mV, 40 seeds | see CI | trip, schematic | |
+| band_low | all-off, highest f over 32 tail codes <= 11.98 GHz | 11.791 GHz (fast_cold) | tank_ac, extracted | met, 1.6% to spare |
+| band_high | all-on, lowest f over 32 tail codes >= 12.15 GHz | 12.265 GHz (slow_hot) | tank_ac, extracted | met, 0.94% to spare |
+| core_band_high (core.toml) | the same on Magic's own extraction | 12.187 GHz (slow_hot) with the schematic's stripe fit | tank_ac, extracted (doc/layout.md) | met; CI reruns it with the refit |
+| mean_step | <= 10 ppm | 6.37 (fast_cold) to 8.05 ppm (typical) | steps, model | met |
+| max_step (stretch) | <= 26 ppm | 32.5 to 43.3 ppm | steps, model | missed (stretch) |
+| swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word) | whole, extracted | met, 17 mV to spare |
+| swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word); 0.683 V typical | whole, extracted | **missed, pending** |
+| power | <= 26 mW at typical | 22.9 mW | whole, extracted | met |
+| function_typ, function | cover margin >= 0 | 517 MHz (typical), 113 MHz (fast_cold) | whole, extracted | met |
+| startup | <= 20 ns at slow | 14.3 (slow_cold) / 16.5 ns (slow_hot) | startup, schematic | met (schematic) |
+| detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
+| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV) | trip, schematic | met |
 | model_agree, phase_noise, logic rows | | not built | | pending |
-| tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.4 to 7.8% | tail_supply, schematic | pending |
-| tail_settle (own) | VBT within 1% in 1 ns | 0 ns (typical, slow_cold) | tail_step, schematic | met |
-| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 87.6 deg (typical) | sb_level, sb_loop, schematic | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 0.85 (slow_hot) to 1.13 ppm (slow_cold) | solve_check, model vs schematic | met |
-| word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured: the bench's recovery test fails | vgon_step, schematic | pending |
-| rp_word_low, rp_word_high (own) | in-band R_p / end's 0.952 to 1.28 | 1.03 to 1.12 | steps, model | met |
+| tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
+| tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
+| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 86.2 deg (slow_hot) | sb_level, sb_loop, schematic | met |
+| solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm | solve_check, model vs schematic | met |
+| trip_deviation (own) | each seed within 50 mV of the nominal trip | 27.7 mV (seed 3) | trip, schematic | met |
+| word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured on this design | vgon_step | pending |
+| rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model (extracted) | met |
 
-More: found codes 16 / 16 (typical) and 17 / 17 (slow_cold); R_p 110 (slow_hot) to 188 ohm
-(fast_cold); switch_bias's bit-13 Ron within +/-1.3% of rsil's law over eight corners
-(doc/switch_bias.md). The crossings (slow cold at 1.32 V, fast hot at 1.08 V, passives against
-transistors) are in doc/crossings.md: tail_supply misses there too (3.3 to 5.9%), VGON falls to
-35 mV with ss transistors and bcs passives, and bias_tb's VBT check fails at two crossings. The
-review table is doc/design_review.rst; design failures are in doc/failures.md.
+More: found codes (all-off search / all-on search, fused the larger) on the extraction: typical
+27, slow corners 29, fast_cold 24 (both searches ran at the all-off word in those runs: see
+doc/failures.md; with the all-on search mended and VREF 0.164 V the all-on searches found 16, 20,
+20 and 9, below the all-off codes). R_p all-off / all-on 112 / 144 ohm (typical), 91 / 114
+(slow_hot), 136 / 186 (fast_cold); bit 13's Coff 463 fF on the extraction (steps, model). The
+drawn core is 80 x 764 um, DRC and LVS clean (doc/layout.md, doc/plots/core_layout.png). The hold
+table (make hold, doc/hold.md), the crossings (doc/crossings.md, schematic), the review table
+(doc/design_review.rst) and the design failures (doc/failures.md) are in doc/.
 
 ## Set-up and use
 
@@ -95,9 +101,12 @@ line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that 
 More targets: `make signoff` (every configuration in signoff/), `make blocks` (the leaf blocks'
 design benches at typical, figures printed), `make fit` (the stripe model's fit, which writes
 spice/stripe_inductor.spice and spice/stripe_params.json), `make plots`, `make crossings`
-(doc/crossings.md), `make hold` (doc/hold.md; not run yet).
-`.ci/run` installs what CI uses, builds everything from source, runs `make test`, prints the
-pending list and runs `signoff run` on signoff/pestrip.toml.
+(doc/crossings.md), `make hold` (doc/hold.md), `make layout` (the core's GDS and its leads'
+resistances), `make layout-plot` (doc/plots/core_layout.png), `make extracted` (the core's
+extraction with its fingers joined; `make netlists` makes it too).
+`.ci/run` installs what CI uses, builds everything from source (the layout and its extraction
+included), runs `make test`, prints the pending list and runs `signoff run` on each configuration
+in signoff/ (pestrip.toml, core.toml).
 
 ## How it is built
 
@@ -151,17 +160,23 @@ tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on swit
 
 ## Times
 
-Wall times on this machine (8 cores), schematic runs:
+Wall times on this machine (8 cores, shared with other work while they were taken; one ngspice
+thread a run). The sign-off of the schematic design before the core was drawn,
+`signoff run signoff/pestrip.toml -j 4` beside three other jobs of two cores each: 4,051 s. Single
+benches on the extracted core, four corners side by side with other runs:
 
 | run | wall time |
 |---|---|
-| CI (`.ci/run`: install, build, `make test`, `signoff run -j 8`), clean clone, empty HOME, CI=true | 1,526 s (25 min) |
-| `signoff run` spec group within it, 8 cores | 1,523 s |
-| whole, one corner (trim at the tester's conditions, 207 ns, then 82 ns at the corner) | about 8 to 15 min, by load |
-| startup, one corner (trim, then 25 ns) | about 7 to 12 min |
-| trip, one seed | about 1.5 to 2.5 min |
+| whole, one corner (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 8.5 + 8 min (schematic, loaded); 27 min (extracted, load 12) |
+| startup, one corner (the trim, then 25 ns) | about 10 min (schematic) |
+| vgon_step, one corner | about 6.5 min (schematic) |
+| trip, one seed (with its run without mismatch beside it) | 2 to 5 min (schematic, loaded) |
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
 | steps, one corner | about 7 s |
 | solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
-| tail_step, one corner | about 50 s |
+| tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
+| `make layout` (Magic, batch) | about 10 s |
 | `make test` | under 1 s |
+
+The whole clean-clone CI is over the 30 minutes aimed at (pending ci-time): its figure is in the
+closing record of the run that landed this design.

@@ -311,3 +311,19 @@ Fix: pestrip.trimmed.trim_body replaces the deck's `.param won = 0` line (and fa
 stands there once); the test test_trim_body_sets_the_word_in_place holds it. The fused code did
 not change where the all-off word is the lower-R_p end, as it is at every corner on the extracted
 core (R_p all-on / all-off 1.10 to 1.36, steps).
+
+## The swing window on the extracted core (swing_max)
+Seen: whole on the extracted core (single-bench runs, VREF 0.169 V): swing 0.494 to 0.683 V
+(typical), 0.417 to 0.599 V (slow_hot), 0.462 to 0.559 V (slow_cold), 0.504 to 0.717 V
+(fast_cold); swing_max misses by 17 mV at fast_cold, at the all-on word.
+Cause: the drawn switches' off capacitance (463 fF at bit 13, 184 fF of it between its fingers'
+metal) lowers R_p of the all-off word far more than the all-on word's: 112 / 144 ohm at typical,
+136 / 186 ohm at fast_cold (steps, model). The trim fuses the all-off word's code (the lower-R_p
+end), so the all-on word swings 1.29 to 1.36 times the trip, and the window's 1.75 (0.7 / 0.4)
+holds 0.717 / 0.417 = 1.72 with no room for one tail step (2.2%).
+Attempt (the trip placed from the extraction): VREF 0.164 V (3% lower trip). fast_cold kept code 24
+and 0.717 V (the code is quantised: one unit is 2.2% of the tail), slow_hot went to code 28 and
+0.404 V, typical to 0.467 to 0.654 V. Not kept: VREF stays 0.169 V.
+Next: the all-on / all-off R_p ratio itself, with the switches' drawn off capacitance lower (Metal1
+and Metal2 combs that do not run side by side over the fingers for their whole length) or the
+stripe weights refitted for r near 1.1 at the trim conditions.
