@@ -31,12 +31,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	  -o ../build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# switch_bias with its loop opened at the replica's gate (new port VGR, first), for the loop bench
-# benches/blocks/switch_bias_loop_tb.sp: derived from the schematic's netlist, never edited by hand.
+# switch_bias with its loop opened at the replica's gate (new ports VGR, the replica's gate, and VGA,
+# rail A that drives it, first), for the loop bench benches/blocks/switch_bias_loop_tb.sp: derived
+# from the schematic's netlist, never edited by hand.
 build/xschem/switch_bias_open.spice: build/xschem/switch_bias.spice
-	sed -e 's/^\.subckt switch_bias /.subckt switch_bias_open VGR /' \
-	    -e 's/^XMR NR VGON VDD VDD /XMR NR VGR VDD VDD /' $< > $@
-	@test $$(grep -c -e '^\.subckt switch_bias_open VGR ' -e '^XMR NR VGR ' $@) -eq 2 || \
+	sed -e 's/^\.subckt switch_bias /.subckt switch_bias_open VGR VGA /' \
+	    -e 's/^XMR NR VGA VDD VDD /XMR NR VGR VDD VDD /' $< > $@
+	@test $$(grep -c -e '^\.subckt switch_bias_open VGR VGA ' -e '^XMR NR VGR ' $@) -eq 2 || \
 	  { echo "switch_bias_open: the replica's line or the header was not found"; rm -f $@; exit 1; }
 
 test: netlists

@@ -2,12 +2,18 @@ vgon_step: the largest sorted-neighbour word change and back, at a fixed tail co
 * Run by the command bench pestrip.vgon_step_bench, which sets wa and wb: two words adjacent in
 * sorted frequency inside the band at this corner, wa -> wb being the change that turns on the
 * most switch width (an MSB carry: the gate charge that it moves lands on VGON).  TRIM_REQ low,
-* TRIM_WORD = 16 (a fixed code), EN rises at 2 ns; the word is wa, goes to wb at 30 ns and back
-* to wa at 40 ns, each pin through 100 ohm with a 50 ps edge (benches/pestrip_tb.spice).
+* TRIM_WORD = c4..c0 from the bench (a fixed code, 16), EN rises at 2 ns; the word is wa, goes to
+* wb at 30 ns and back to wa at 40 ns (the reference rate, 100 MHz), each pin through 100 ohm with
+* a 50 ps edge (benches/pestrip_tb.spice); the run ends at 50 ns.
+* TRIM_CLK is held low (its source's pulse set to 0 V before the run): the part runs on its fused
+* code, which reaches the tail without a clock (rtl/trim_sar.sv), and no trim runs here.  With the
+* clock running, each of its edges strobes or resets the comparator, whose kickback reaches the
+* tank through the peak detector on P and N: the frequency moved by 100 to 200 ppm for about 2 ns
+* after every edge (typical, schematic), which no 5 ns window escapes.  That is the trim clock's
+* own pull, not the word change's.
 * v(P)-v(N) and VGON from 10 ns go to vgon_step.txt, at steps of at most 1 ps (the phase fits
 * need the crossings to a few tens of fs).
 .include $ROOT/benches/pestrip_tb.spice
-.param c4=1 c3=0 c2=0 c1=0 c0=0
 .func wbit(w, k) = floor(w / 2^k) - 2 * floor(w / 2^(k + 1))
 VREQ REQS 0 0
 VWS0 WS0 0 pwl(0 {wbit(wa,0)*vdd} 30n {wbit(wa,0)*vdd} 30.05n {wbit(wb,0)*vdd} 40n {wbit(wb,0)*vdd} 40.05n {wbit(wa,0)*vdd})
@@ -28,7 +34,8 @@ VWS13 WS13 0 pwl(0 {wbit(wa,13)*vdd} 30n {wbit(wa,13)*vdd} 30.05n {wbit(wb,13)*v
 .control
 set num_threads=1
 set numdgt=12
-tran 1p 55n 10n 1p
+alter @vclk[pulse] = [ 0 0 4.975n 50p 50p 4.95n 10n ]
+tran 1p 50n 10n 1p
 let pn = v(xdut.p) - v(xdut.n)
 let vgon = v(xdut.vgon)
 wrdata vgon_step.txt pn vgon

@@ -8,6 +8,9 @@ Phase kick of a disturbance at t_s: the phase line fitted after it, settled, min
 before it, both at t_s:  kick = 2 pi ((a_after + f_after t_s) - (a_before + f_before t_s)).  A step
 of frequency alone gives no kick; the transient in between leaves its integral of frequency error.
 
+Period means: a quantity (VGON, say) averaged over each period between neighbouring crossings, so
+that the oscillation's own ripple on it drops out and its slower excursions remain.
+
 Frequency settling: the frequency of each window of `window` seconds of crossings, sliding one
 crossing at a time from t_s on; the settling time is from t_s to the end of the last window whose
 frequency differs from the settled one by more than the tolerance.
@@ -66,3 +69,21 @@ def settle_time(tc: np.ndarray, t_s: float, f_final: float, ppm: float, window: 
         if abs(f / f_final - 1) * 1e6 > ppm:
             last_bad = t0
     return 0.0 if last_bad is None else last_bad + window - t_s
+
+
+def period_means(t, v, tc: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(start, stop, mean) of v over each period [tc[i], tc[i+1]], the mean weighted by time
+    (trapezoids on the samples, the ends interpolated)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("period_means needs a record of matching times and values")
+    if len(tc) < 2 or tc[0] < t[0] or tc[-1] > t[-1]:
+        raise ValueError("period_means needs at least two crossings inside the record")
+    # running integral of v at every sample, then at every crossing by interpolation
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    i = np.clip(np.searchsorted(t, tc, side="right") - 1, 0, len(t) - 2)
+    frac = (tc - t[i]) / (t[i + 1] - t[i])
+    v_at = v[i] + frac * (v[i + 1] - v[i])
+    a_at = area[i] + 0.5 * (v[i] + v_at) * (tc - t[i])
+    return tc[:-1], tc[1:], np.diff(a_at) / np.diff(tc)

@@ -1,7 +1,8 @@
 switch_bias loop bench: the Ron loop opened at the replica's gate; VGON's pull-down conductance
-* switch_bias_open is switch_bias's own netlist with the replica's gate brought out as VGR (make netlists derives it).
-* VGON drives VGR through 1 kH (the loop closed at DC, open at AC) and VGR is driven from an AC source through 1 F:
-* loop gain T = -V(VGON)/V(VGR). VGON carries the core's switch array with bit 13 on (W through 100 ohm), stripe terminals at VDD.
+* switch_bias_open is switch_bias's own netlist with the replica's gate brought out as VGR and rail A, which drives it,
+* as VGA (make netlists derives it). VGA drives VGR through 1 kH (the loop closed at DC, open at AC) and VGR is driven
+* from an AC source through 1 F: loop gain T = -V(VGA)/V(VGR). Rail B, VGON, carries the core's switch array with
+* bit 13 on (W through 100 ohm), stripe terminals at VDD; it is outside the loop.
 * VBS: a w=4u l=1u diode fed by the bench PTAT current (100 uA at 27 C) through 1 Meg.
 * A second, closed copy (switch_bias) with its own core gives VGON's conductance, Re(I/V) for an AC current
 * into VGON, at 10 MHz and 100 MHz (sb_g10_ms, sb_g100_ms).
@@ -10,8 +11,8 @@ vdd vdd 0 {vdd}
 bib vdd vbs I = 100u*(temper+273.15)/300.15
 rib vdd vbs 1meg
 xbd vbs vbs 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xo vgr vbs vgon vdd 0 switch_bias_open
-lbrk vgon vgr 1k
+xo vgr vga vbs vgon vdd 0 switch_bias_open
+lbrk vga vgr 1k
 cbrk vgr inj 1
 vinj inj 0 dc 0 ac 1
 vw0 ws0 0 0
@@ -58,7 +59,7 @@ xcorec vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 .control
 set num_threads=1
 ac dec 40 1k 3g
-let t = -v(vgon)/v(vgr)
+let t = -v(vga)/v(vgr)
 let tdb = db(t)
 let tph = 180*cph(t)/pi
 let ugf = -1
