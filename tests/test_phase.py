@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from pestrip.phase import crossings, kick, settle_time
+from pestrip.phase import crossings, kick, period_means, settle_time
 
 F0 = 12e9
 DT = 1e-12
@@ -61,3 +61,29 @@ def test_windows_in_wrong_order_or_empty_fail():
         kick(tc, 10e-9, (5e-9, 5.1e-9), (11e-9, 19e-9))
     with pytest.raises(ValueError):
         crossings(np.arange(10) * 1e-12, np.ones(10))
+
+
+def test_period_means_drop_the_oscillation_ripple_and_keep_a_step():
+    # VGON-like: 0.27 V, a 24 GHz ripple of 1.5 mV (twice the tank frequency) and a 5 mV step
+    # inside a period (at ts)
+    ts = 10.03e-9
+    t, s = record(lambda t: 2 * np.pi * F0 * t)
+    v = 0.27 + 1.5e-3 * np.sin(2 * np.pi * 2 * F0 * t + 0.3) + np.where(t >= ts, 5e-3, 0.0)
+    tc = crossings(t, s)
+    start, stop, mean = period_means(t, v, tc)
+    assert np.all(stop > start) and len(mean) == len(tc) - 1
+    before, after = stop <= ts, start >= ts
+    assert np.max(np.abs(mean[before] - 0.27)) < 2e-5
+    assert np.max(np.abs(mean[after] - 0.275)) < 2e-5
+    # the period that holds the step averages the two levels by the time spent at each
+    i = np.flatnonzero((start < ts) & (stop > ts))[0]
+    share = (stop[i] - ts) / (stop[i] - start[i])
+    assert mean[i] == pytest.approx(0.27 + 5e-3 * share, abs=5e-5)   # the step falls between samples
+
+
+def test_period_means_need_crossings_inside_the_record():
+    t = np.arange(0, 1e-9, DT)
+    with pytest.raises(ValueError):
+        period_means(t, np.ones_like(t), np.array([0.5e-9]))
+    with pytest.raises(ValueError):
+        period_means(t, np.ones_like(t), np.array([0.2e-9, 2e-9]))
