@@ -5,7 +5,9 @@ vgon_step: the largest sorted-neighbour word change and back, at a fixed tail co
 * TRIM_WORD = c4..c0 from the bench (a fixed code, 16), EN rises at 2 ns; the word is wa, goes to
 * wb at 30 ns and back to wa at 40 ns (the reference rate, 100 MHz), each pin through 100 ohm with
 * a 50 ps edge (benches/pestrip_tb.spice); the run ends at 50 ns.
-* TRIM_CLK is held low (its source's pulse set to 0 V before the run): the part runs on its fused
+* TRIM_CLK is held low (its source's pulse set to 0 V, its first edge moved past the run's end, so
+* that the pulse's breakpoints do not cut the time step: a cut every 5 ns left a numerical phase
+* step of 0.5 mrad, 10 ppm over a 1 ns window, at fast_cold): the part runs on its fused
 * code, which reaches the tail without a clock (rtl/trim_sar.sv), and no trim runs here.  With the
 * clock running, each of its edges strobes or resets the comparator, whose kickback reaches the
 * tank through the peak detector on P and N: the frequency moved by 100 to 200 ppm for about 2 ns
@@ -34,7 +36,7 @@ VWS13 WS13 0 pwl(0 {wbit(wa,13)*vdd} 30n {wbit(wa,13)*vdd} 30.05n {wbit(wb,13)*v
 .control
 set num_threads=1
 set numdgt=12
-alter @vclk[pulse] = [ 0 0 4.975n 50p 50p 4.95n 10n ]
+alter @vclk[pulse] = [ 0 0 1 50p 50p 4.95n 10n ]
 tran 1p 50n 10n 1p
 let pn = v(xdut.p) - v(xdut.n)
 let vgon = v(xdut.vgon)
