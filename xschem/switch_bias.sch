@@ -13,7 +13,7 @@ below VDD - Vx (bias arm RB, MCB, unit UB), so both see the same small drop (abo
 Translator: MC turns OUT into a current through RPD, so VIN sits a few hundred mV below VDD and tracks it.
 Two flipped followers from VIN, built of one unit (common gate 60u, shunt 60u, RX 2u/10u, level shift RS 1u/15u with
 a 2u/1u VBS unit, about 0.38 mA at 27 C): rail A (one unit, VGA) drives only the replica's gate and closes the loop;
-rail B (four units, the port VGON) drives the switch drivers, with about 100 to 200 mS of pull-down against the gate
+rail B (six units, the port VGON) drives the switch drivers, with about 120 to 250 mS of pull-down against the gate
 charge that a word change dumps. B is A's copy, so VGON = VGA at DC (the loop trims the replica through A), but
 the charge lands on B alone: the loop never sees it and has no slow tail to unwind (its unity gain is near 4 MHz).
 B's gate line VINB is VIN through RF1 with CF1 to VDD: without it M1's Cgs carried two thirds of VGON's bump onto
@@ -129,36 +129,36 @@ C {sg13g2_pr/rppd.sym} 420 780 0 0 {name=RPD w=1u l=17u model=rppd body=VSS spic
 C {lab_pin.sym} 420 750 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 810 0 0 {name=l70 sig_type=std_logic lab=VIN}
 T {RPD: VIN = VDD - I(MC) x 4.5 kohm} 440 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M1 l=0.13u w=360u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l71 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 780 0 0 {name=l72 sig_type=std_logic lab=VINB}
 C {lab_pin.sym} 860 810 0 1 {name=l73 sig_type=std_logic lab=VGON}
 C {lab_pin.sym} 860 780 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {M1: rail B common gate, four units (4 x 60u),\nsenses VGON; 0.6-2.4 mA} 880 820 0 0 0.15 0.15 {}
+T {M1: rail B common gate, six units (6 x 60u),\nsenses VGON; 1.5-3.4 mA} 880 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=RX w=2u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 750 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 810 0 0 {name=l76 sig_type=std_logic lab=X}
-T {RX, RX1-RX3: one unit each, about 1.3 kohm; set\nthe follower's current and keep its internal pole\nabove 500 MHz} 1280 820 0 0 0.15 0.15 {}
+T {RX, RX1-RX5: one unit each, about 1.3 kohm; set\nthe follower's current and keep its internal pole\nabove 500 MHz} 1280 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RS w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 750 0 0 {name=l77 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 810 0 0 {name=l78 sig_type=std_logic lab=G2}
-T {RS, RS1-RS3 with US: 0.2 V level shift, so M1 keeps\ndrain headroom when VGON is 0.5 V (ff) and X stays\nbelow VDD - 0.3 V at ss, 1.08 V} 1700 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CS model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+T {RS, RS1-RS5 with US: 0.2 V level shift, so M1 keeps\ndrain headroom when VGON is 0.5 V (ff) and X stays\nbelow VDD - 0.3 V at ss, 1.08 V} 1700 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CS model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 750 0 0 {name=l79 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2100 810 0 0 {name=l80 sig_type=std_logic lab=G2}
-T {CS: 3.2 pF bypass of RS} 2120 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=US l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CS: 4.7 pF bypass of RS} 2120 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=US l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l81 sig_type=std_logic lab=G2}
 C {lab_pin.sym} -20 1040 0 0 {name=l82 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 20 1070 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {US: four 2u/1u fingers, one per unit} 40 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=M2 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {US: six 2u/1u fingers, one per unit} 40 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=M2 l=0.13u w=360u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 1 {name=l85 sig_type=std_logic lab=VGON}
 C {lab_pin.sym} 400 1040 0 0 {name=l86 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 440 1070 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1040 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {M2: rail B pull-down, four units; in triode\nat 55 mV (ss, -20 C)} 460 1080 0 0 0.15 0.15 {}
+T {M2: rail B pull-down, six units; in triode\nat 55 mV (ss, -20 C)} 460 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1040 0 0 {name=CD model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1010 0 0 {name=l89 sig_type=std_logic lab=VGON}
 C {lab_pin.sym} 840 1070 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -237,3 +237,19 @@ C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=CF1 model=cap_cmim w=82u l=82u m=1
 C {lab_pin.sym} 840 2050 0 0 {name=lf35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 2110 0 0 {name=lf36 sig_type=std_logic lab=VINB}
 T {CF1: 10 pF, holds VINB (and so VGON)\nagainst M1's Cgs; VDD-referred so that\nVGON keeps VDD - VGON on supply steps} 860 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 2080 0 0 {name=RX4 w=2u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2050 0 0 {name=lf100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 2110 0 0 {name=lf101 sig_type=std_logic lab=X}
+T {as RX (one unit each)} 1280 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1680 2080 0 0 {name=RX5 w=2u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 2050 0 0 {name=lf102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 2110 0 0 {name=lf103 sig_type=std_logic lab=X}
+T {as RX (one unit each)} 1700 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 2080 0 0 {name=RS4 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2050 0 0 {name=lf104 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2100 2110 0 0 {name=lf105 sig_type=std_logic lab=G2}
+T {as RS (one unit each)} 2120 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=RS5 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2310 0 0 {name=lf106 sig_type=std_logic lab=X}
+C {lab_pin.sym} 0 2370 0 0 {name=lf107 sig_type=std_logic lab=G2}
+T {as RS (one unit each)} 20 2380 0 0 0.15 0.15 {}
