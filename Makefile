@@ -52,11 +52,12 @@ BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
 blocks: netlists
 	$(PYTHON) -m pestrip.block_bench $(BLOCKS)
 
-# The stripe model's fit (writes spice/stripe_*), and the datasheet's tuning plot.
+# The stripe model's fit (writes spice/stripe_*), and the datasheet's plots (tuning, VGON's bump).
 fit: netlists
 	$(PYTHON) model/fit_stripes.py
 plots: netlists
 	$(PYTHON) model/plot_steps.py
+	$(PYTHON) model/plot_vgon_bump.py
 
 # The fused code's swing over supply and temperature at tt, ss and ff (writes doc/hold.md).
 hold: netlists

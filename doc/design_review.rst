@@ -125,19 +125,22 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - a Ron loop holds every corner to the worst Ron
      - medium
      - tail re-derived: 21 + 31 units of 143 uA at 27 C
-     - R_p 110 to 188 ohm over the corners (steps, model); power 22.9 mW at typical (whole)
+     - R_p 110 to 188 ohm over the corners (steps, model); power 25.1 mW at typical (whole, with the six-unit VGON rail)
    * - R3.5
      - VGON ramps during the trim and start-up
      - high
      - switch_bias runs whenever IBIAS flows; VBC and the tail line's reference run with EN low
-     - every bench starts from an operating point with VGON settled (VGON takes 180 to 275 ns after
-       IBIAS itself starts, switch_bias_tb)
+     - every bench starts from an operating point with VGON settled (VGON takes 377 to 533 ns after
+       IBIAS itself starts, switch_bias_tb, since rail B's gate line is filtered)
    * - R3.6
      - a word change dumps gate charge on VGON
      - high
-     - flipped-follower pull-down of 21.6 to 91 mS, 20 pF and a snubber
-     - vgon_bump_tb: 111 to 144 mV bump, back within 1 mV in 5.0 to 7.3 ns (schematic); the
-       vgon_step rows are pending (the bench's 1 mV recovery test fails before the next change)
+     - the switches' rail B (six follower units, 89 to 271 mS at 10 MHz, 20 pF and a snubber) apart
+       from rail A, which alone drives the replica and closes the loop; B's gate line filtered
+     - vgon_bump_tb: 97 to 112 mV bump, back within 1 mV in 0.5 to 1.7 ns (schematic); vgon_step:
+       frequency within 10 ppm in 2.78 to 4.39 ns (word_settle met), phase kick 75 to 250 mrad
+       against 20 (word_phase_kick pending: 67 to 225 mrad with an ideal VGON, the switch array's
+       own edges)
    * - R3.7
      - benches without switch_bias misjudge Ron
      - medium

@@ -58,7 +58,7 @@ of signoff/pending is closed, and only SIGNOFF PASS is signed off.
 | mean_step | <= 10 ppm | 6.1 (typical) to 6.8 ppm (fast_cold) | steps, model | met |
 | max_step (stretch) | <= 26 ppm | 34 to 47 ppm | steps, model | missed (stretch) |
 | swing_min, swing_max | 0.4 to 0.7 V after trim | 0.482 to 0.549 V (typical); 0.243 V (slow_cold, all-on word) | whole, schematic | swing_min pending |
-| power | <= 26 mW at typical | 22.9 mW | whole, schematic | met |
+| power | <= 26 mW at typical | 25.1 mW (switch_bias 3.1 mA of it) | whole, schematic | met |
 | function_typ, function | cover margin >= 0 | 487 MHz (typical), 223 MHz (slow_cold) | whole, schematic | met where run |
 | startup | <= 20 ns at slow | 13.1 ns (slow_cold, fixed code 20), 11.8 ns (typical) | start-up deck, schematic | see CI |
 | detector_loop | phase margin >= 45 deg | 55 to 65 deg (58.5 typical after the bias change) | det_loop, schematic | met |
@@ -66,9 +66,10 @@ of signoff/pending is closed, and only SIGNOFF PASS is signed off.
 | model_agree, phase_noise, logic rows | | not built | | pending |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.4 to 7.8% | tail_supply, schematic | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 ns (typical, slow_cold) | tail_step, schematic | met |
-| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 87.6 deg (typical) | sb_level, sb_loop, schematic | met |
+| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
 | solve_error (own) | solve vs AC <= 20 ppm | 3.7 to 11.6 ppm (before the switch redesign) | solve_check, model vs schematic | see CI |
-| word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured: the bench's recovery test fails | vgon_step, schematic | pending |
+| word_phase_kick (own) | <= 20 mrad | 74.9 (fast_cold) to 249.9 mrad (typical); 67 to 225 with VGON from an ideal source: the switch array's own edges | vgon_step, schematic | pending |
+| word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) | vgon_step, schematic | met |
 | rp_word_low, rp_word_high (own) | in-band R_p / end's 0.952 to 1.28 | 1.03 to 1.12 | steps, model | met |
 
 More: found codes 16 / 16 (typical) and 17 / 17 (slow_cold); R_p 110 (slow_hot) to 188 ohm
@@ -150,6 +151,7 @@ Wall times on this machine (8 cores), schematic runs:
 | `signoff run` spec group within it, 8 cores | 1,523 s |
 | whole, one corner (trim at the tester's conditions, 207 ns, then 82 ns at the corner) | about 8 to 15 min, by load |
 | startup, one corner (trim, then 25 ns) | about 7 to 12 min |
+| vgon_step, one corner (stripe solve, then 40 ns of pestrip at 1 ps steps) | about 6 to 7 min |
 | trip, one seed | about 1.5 to 2.5 min |
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
 | steps, one corner | about 20 s |

@@ -246,3 +246,53 @@ well within the 5 ns before the comparator strobes), where VBC's pass gates are 
 - With all 14 gates timed, middle bits' edges reached 192 ps at slow_hot (pre-drivers too small
   for the final inverters). Fix: pre-drive at least a quarter of the inverter's input, three
   stages on bits 10 to 13: 95 to 99 ps at slow_hot.
+
+## vgon_step gave no figure, then missed the phase kick (three attempts; word_phase_kick still open)
+Seen: the first run of vgon_step (typical, schematic) stopped at its own check, "VGON is not back
+within 1 mV before the next change", so word_phase_kick and word_settle had no figure.
+Causes, found from the waveforms and from block runs of switch_array and switch_bias
+(benches/blocks/vgon_bump_tb.sp stretched to 400 ns, exploration decks, typical):
+- A real slow tail. The replica's gate was VGON itself, so the Ron loop's integrator (1.9 pF at OUT,
+  unity gain near 4 MHz) took up the bump's area and gave it back over some 40 ns: 0.5 to 1.1 mV
+  low 8 to 10 ns after an edge, 0.2 to 0.35 mV after 38 ns. In the oscillator VGON was 1.34 mV
+  (typical) and 1.10 mV (slow_cold) low at the next change. The settled level does not depend on
+  the word: 200 ns after bit 13 alone and after bits 12..0 it differed by 4 uV.
+- M1's Cgs carried two thirds of VGON's bump onto its gate line VIN (4.5 kohm): VIN +25 / -11 mV,
+  and VGON followed it 12 mV below its level 3 ns after the bump.
+- Measurement: the check read single samples, and VGON carries 0.3 mV of the oscillation's ripple;
+  and the trim clock's edges (every 5 ns) pulled the frequency 100 to 200 ppm for about 2 ns each,
+  which no 5 ns settling window escapes.
+The frequency moves 12 to 24 ppm per mV of VGON (typical and slow_cold: the oscillator's frequency
+against an otherwise identical run with VGON from an ideal source, 0.5 to 9.5 ns after each change),
+not the 1 ppm per mV first assumed: 10 ppm needs VGON within about 0.5 mV.
+Bench fix: VGON is judged by its mean over each oscillation period against its set-point (the level
+before the first change), 10 ns after each change (the reference period; the run ends at 50 ns);
+the trim clock is held (the fused code reaches the tail without it), its first edge past the run's
+end, since its breakpoints every 5 ns left a numerical phase step of 0.5 mrad. It still fails on a
+VGON that is not back at the next change. With the first switch_bias and this bench: typical 264
+mrad and 6.2 ns, slow_cold 172 mrad and about 10 ns, and VGON still 1.34 / 1.10 mV low at the next
+change, so the check fails (schematic).
+Attempts in switch_bias (vgon_step, schematic; kick / settling, the larger of the two changes):
+1. Rail A (one follower unit, CDA 5 pF) for the replica's gate alone and rail B (two units, the
+   first follower's strength) for the switches, both from VIN; B's gate line VINB filtered (5 kohm,
+   10 pF to VDD). The loop never sees the charge, and VIN no longer carries the bump. VGON back
+   within 1 mV in 2.5 ns (typical) and 3.8 ns (slow_cold); 264 mrad / 4.59 ns (typical), 154 mrad /
+   5.26 ns (slow_cold). The tail is gone; the kick is not VGON's.
+2. Rail B of four units (118 mS at 10 MHz, typical; 83 mS slow_cold): 254 mrad / 3.86 ns (typical),
+   197 / 5.13 (slow_hot), 136 / 4.44 (slow_cold), 76 / 2.78 (fast_cold). slow_hot's VGON still had
+   0.7 mV 3 ns after the larger bump (block run).
+3. Rail B of six units (173 mS at 10 MHz typical, 89 mS slow_hot; switch_bias 3.1 mA at typical,
+   was 1.1; power 25.1 mW at typical against 26, whole): 249.9 mrad / 3.78 ns (typical), 180.7 /
+   4.39 (slow_hot), 128.9 / 4.19 (slow_cold), 74.9 / 2.78 (fast_cold). word_settle is met at the
+   four corners. Halving VGON's 20 pF instead rang (slow_hot, block run) and was not kept.
+With an ideal source for VGON (a probe, not a design; clock held): 225 mrad / 3.61 ns (typical),
+146 / 3.43 (slow_hot), 106 / 3.94 (slow_cold), 67 / 2.53 (fast_cold). That floor is the switch
+array's own: the turn-off edges (pulled up to VDD) are through 50 to 90% about 30 ps before the
+turn-on edges (pulled down to VGON) are through 90 to 10% (typical, bits 13 and 12), so for about
+one period the tank runs with neither, 2.5% slow (typical), and the amplitude drops 10%, which
+then comes back through the tank's own amplitude-to-phase conversion. No switch_bias reaches 20
+mrad; the driver timing in switch_array (make before break) is the place, and it is fixed while
+the core is drawn. word_phase_kick stays pending with these figures.
+The oscillating tank also steps by 76 (fast_cold) to 456 ppm (typical) between two words that the
+stripe solve places 1 to 7 ppm apart, and runs 1% above the solve's frequency (12.197 against
+12.074 GHz, typical): the large-signal frequency is not the small-signal one word for word.

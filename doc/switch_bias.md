@@ -19,10 +19,21 @@ resistance as a reference rsil resistor, so bit 13's Ron follows rsil's law (TC1
 process and supply. The replica and the reference each feed a common-gate PMOS whose gates sit
 one Vsg below VDD - Vx (Vx about 8 mV from a VBS unit in rppd): both see the same small drop, and
 an NMOS cascode mirror compares their currents at OUT, the loop's dominant pole (1.9 pF). A
-current from OUT through 4.5 kohm sets VIN a few hundred mV below VDD; a flipped follower (common
-gate M1, shunt M2, level shift RS/CS) holds VGON = VIN - Vgs(M1) with 20 to 90 mS of pull-down.
-VGON carries 20 pF of cap_cmim and a 10 pF / 70 ohm snubber. VBS is mirrored by two units
-(w=4u l=1u, 100 uA each at 27 C). No enable: it runs whenever VBS is up.
+current from OUT through 4.5 kohm sets VIN a few hundred mV below VDD. Two flipped followers built
+of one unit (common gate M1 60 um, shunt M2 60 um, RX, level shift RS/CS with a 2u/1u VBS unit,
+about 0.38 mA at 27 C) copy VIN - Vgs down:
+- rail A, one unit with 5 pF, drives the replica's gate alone, and closes the loop;
+- rail B, six units in parallel, is VGON: the switch drivers' low rail, 120 to 175 mS of pull-down
+  (sb_loop, 10 MHz), 20 pF of cap_cmim and a 10 pF / 70 ohm snubber. Its gate line VINB is VIN
+  through 5 kohm with 10 pF to VDD.
+B is a copy of A, unit for unit, so VGON = VGA at DC (within 0.05 mV at typical: 270.71 against the
+loop's 270.76 mV before the split), and the loop trims the replica through A. The gate charge of a
+word change lands on B alone: the loop does not integrate it, so VGON has no slow tail to unwind,
+and VINB's capacitor keeps M1's Cgs from lifting the followers' gate line with the bump. The
+filter makes VGON settle more slowly after power-up (about 450 to 530 ns from IBIAS, typical and
+slow_cold; every bench starts from an operating point). VBS is mirrored by a unit of w=4u l=1u
+(100 uA at 27 C) and by seven 2u/1u units of the followers. No enable: it runs whenever VBS is up.
+switch_bias draws 3.11 mA at typical (1.97 mA slow_cold), of which rail B 2.3 mA.
 
 Why rsil and not Rparasitic: the sign-off tool does not take the kit's Rparasitic subcircuit as a
 device (`signoff sim`: "the schematic of switch_bias has no .subckt Rparasitic"); rsil is the
@@ -38,36 +49,44 @@ source at VGON, body VSS.
 
 ## Levels (benches/blocks/switch_bias_tb.sp)
 
+The sign-off corners from `signoff sim ... sb_level`, the other four from the same deck on the kit's
+corner libraries (ss and ff with wcs and bcs passives), all with the six-unit rail B.
+
 | corner | VGON mV | bit 13 Ron, ohm | Ron / same process at 1.2 V 27 C | rsil law | error | replica, ohm | switch_bias mA | settling from bias on, ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 270.8 | 2.6955 | 1 | 1 | | 295.2 | 1.135 | 223 |
-| ss 1.08 V 85 C | 172.0 | 3.5582 | 1.1657 | 1.1798 | -1.19% | 394.5 | 0.824 | 177 |
-| ss 1.08 V -20 C | 56.1 | 2.6411 | 0.8653 | 0.8543 | +1.28% | 287.7 | 0.774 | 256 |
-| ff 1.32 V -20 C | 383.7 | 2.0109 | 0.8629 | 0.8543 | +1.00% | 218.7 | 1.517 | 273 |
-| ss 1.32 V -20 C | 293.9 | 2.6309 | 0.8619 | 0.8543 | +0.89% | 286.8 | 1.108 | 248 |
-| ff 1.08 V 85 C | 276.1 | 2.7154 | 1.1652 | 1.1798 | -1.24% | 299.8 | 1.183 | 187 |
-| ss 1.2 V 27 C | 229.3 | 3.0524 | 1 | 1 | | 335.1 | 0.961 | 205 |
-| ff 1.2 V 27 C | 326.5 | 2.3305 | 1 | 1 | | 255.1 | 1.341 | 223 |
+| tt 1.2 V 27 C | 270.7 | 2.6953 | 1 | 1 | | 295.2 | 3.109 | 447 |
+| ss 1.08 V 85 C | 171.9 | 3.5572 | 1.1655 | 1.1798 | -1.21% | 394.4 | 2.034 | 461 |
+| ss 1.08 V -20 C | 56.0 | 2.6408 | 0.8652 | 0.8543 | +1.28% | 287.7 | 1.966 | 533 |
+| ff 1.32 V -20 C | 383.6 | 2.0106 | 0.8628 | 0.8543 | +1.00% | 218.7 | 4.426 | 452 |
+| ss 1.32 V -20 C | 293.9 | 2.6308 | 0.8620 | 0.8543 | +0.90% | 286.8 | 3.115 | 516 |
+| ff 1.08 V 85 C | 276.0 | 2.7149 | 1.1650 | 1.1798 | -1.25% | 299.8 | 3.180 | 377 |
+| ss 1.2 V 27 C | 229.3 | 3.0521 | 1 | 1 | | 335.1 | 2.557 | 479 |
+| ff 1.2 V 27 C | 326.5 | 2.3303 | 1 | 1 | | 255.0 | 3.780 | 405 |
 
 First landing, gates at VSS (same AC reading): bit 13 Ron 2.6468 ohm at ss 1.08 V -20 C, 2.9264 at
 slow_hot, 2.0638 at typical, 1.4166 at fast_cold.
-Supply: at ss -20 C, 1.08 V against 1.32 V moves bit 13's Ron by 0.39%.
+Supply: at ss -20 C, 1.08 V against 1.32 V moves bit 13's Ron by 0.38%.
+The levels are those of the single-follower design within 0.1 mV: rail B copies rail A unit for unit.
 The replica holds rsil's law within 0.5%; the rest of the error (about 1% over 105 K) is the
 replica's own drop: its resistance at a few mV of drain-source voltage is a little higher than at
 none, more so hot.
 
 ## Loop and drive (benches/blocks/switch_bias_loop_tb.sp)
 
-The loop is opened at the replica's gate (1 kH from VGON, 1 F to the AC source) on `switch_bias_open`,
-which `make netlists` derives from the schematic's netlist; loop gain read at 1 kHz.
-
+The loop is opened at the replica's gate on `switch_bias_open` (the replica's gate brought out as
+VGR, rail A as VGA; `make netlists` derives it from the schematic's netlist): 1 kH from VGA to VGR,
+1 F to the AC source; loop gain read at 1 kHz. Rail B (VGON) is outside the loop; its conductance is
+read on a closed copy. `signoff sim ... sb_loop` at the four corners.
 
 | corner | loop gain dB | unity gain MHz | phase margin deg | VGON conductance at 10 MHz, mS | at 100 MHz, mS |
 |---|---|---|---|---|---|
-| typical | 34.9 | 3.94 | 87.6 | 55.0 | 36.2 |
-| slow_hot | 28.5 | 4.59 | 86.3 | 26.3 | 21.6 |
-| slow_cold | 34.2 | 3.23 | 87.9 | 37.4 | 26.9 |
-| fast_cold | 29.5 | 3.34 | 89.4 | 91.2 | 52.9 |
+| typical | 34.8 | 2.74 | 72.7 | 172.9 | 169.7 |
+| slow_hot | 28.4 | 2.97 | 75.1 | 88.6 | 90.4 |
+| slow_cold | 34.2 | 2.27 | 73.4 | 121.4 | 120.4 |
+| fast_cold | 29.3 | 2.53 | 73.9 | 270.7 | 260.4 |
+
+The phase margin fell from 86 to 89 deg with the single follower: VINB's filter (5 kohm, 10 pF)
+loads VIN above a few MHz, which lowers the unity gain and adds phase there.
 
 ## A word change (benches/blocks/vgon_bump_tb.sp)
 
@@ -76,14 +95,38 @@ W = 0b01111111111111 -> 0b10000000000000 at 2 ns (bit 13's gate charge, 1.3 to 1
 
 | corner | bump, bit 13 on, mV | bump, bits 12..0 on, mV | back within 1 mV, ns (bit 13 on / bits 12..0 on) | area, mV.ns | slowest gate edge (any bit), ps |
 |---|---|---|---|---|---|
-| typical | 57.4 | 127.5 | 4.5 / 6.9 | 27.1 | 80 |
-| slow_hot | 49.2 | 111.4 | 6.2 / 7.3 | 60.8 | 99 |
-| slow_cold | 56.0 | 127.1 | 6.0 / 6.7 | 49.3 | 77 |
-| fast_cold | 66.2 | 144.1 | 5.0 / 5.7 | 16.0 | 68 |
+| typical | 49.9 | 102.1 | 0.70 / 0.74 | 14.0 | 80 |
+| slow_hot | 44.6 | 96.5 | 0.83 / 1.74 | 28.2 | 99 |
+| slow_cold | 51.4 | 111.5 | 0.83 / 0.91 | 25.0 | 77 |
+| fast_cold | 55.2 | 107.6 | 0.53 / 0.55 | 9.1 | 68 |
 
-The waveforms: docs/plots/vgon_bump.png (the same deck with the waveform written out).
+With the single follower on VGON the same deck gave 111 to 144 mV, back within 1 mV in 4.5 to
+7.3 ns and 16 to 61 mV.ns: the replica saw the bump and the loop's integrator gave its area back
+over some 40 ns, and M1's Cgs lifted VIN with VGON.
 
-The area is the integral of VGON's excursion over an edge's 10 ns; at about 1 ppm per mV it is
-1.2 to 4.6 mrad of phase at 12 GHz. Edges are 10-90% of VDD - VGON; turn-on edges are taken on the
-gate's voltage over VGON, so that VGON's own bump is not counted twice. The slowest at slow_hot
+The waveforms: doc/plots/vgon_bump.png, written by model/plot_vgon_bump.py (`make plots`: the same
+deck at the four corners with its waveforms written out). Block runs of this deck on the kit's corner
+libraries, schematic.
+
+The area is the integral of VGON's excursion over an edge's 10 ns. In the oscillator the frequency
+moves 12 to 24 ppm per mV of VGON (vgon_step against the same run with VGON from an ideal source,
+typical and slow_cold), so 10 mV.ns is about 17 mrad of phase at 12.2 GHz. Edges are 10-90% of
+VDD - VGON; turn-on edges are taken on the gate's voltage over VGON, so that VGON's own bump is not
+counted twice. The slowest at slow_hot
 are the turn-on edges of bits 10 to 12 (95 to 99 ps).
+
+## In the oscillator (vgon_step, pestrip at tail code 16)
+
+The largest sorted-neighbour word change and back at the reference rate (benches/vgon_step.sp,
+`signoff sim ... vgon_step`, schematic; the larger of the two changes):
+
+| corner | VGON bump, mV | VGON back within 1 mV, ns | phase kick, mrad | frequency within 10 ppm, ns | tank's own step, ppm | kick / settling with VGON from an ideal source |
+|---|---|---|---|---|---|---|
+| typical | 95.3 | 0.80 | 249.9 | 3.78 | 456 | 225 / 3.61 |
+| slow_hot | 59.2 | 1.15 | 180.7 | 4.39 | 191 | 146 / 3.43 |
+| slow_cold | 67.4 | 0.71 | 128.9 | 4.19 | 408 | 106 / 3.94 |
+| fast_cold | 66.0 | 0.56 | 74.9 | 2.78 | 76 | 67 / 2.53 |
+
+The ideal-source runs are probes, not a design. With them the kick is still 67 to 225 mrad: it is
+the switch array's own (its turn-off edges finish before its turn-on edges; doc/failures.md), and
+what switch_bias adds is 8 to 35 mrad. The project rows are 20 mrad and 5 ns.
