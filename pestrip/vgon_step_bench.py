@@ -17,10 +17,11 @@ vgon_step.txt it prints
 and wa, wb, the solve's frequencies of both, and the gate width share that switches on.
 
 VGON's set-point is its period mean over the 2 ns before the first change, and both changes are
-measured against it.  switch_bias's loop holds the replica's gate, which is VGON itself, to the
-reference, whatever the switches draw: the level does not depend on the word (a load change moves it
-by its current over the follower's conductance times the loop gain, a few uV for the switches'
-leakage), so a VGON that is away from that level at the next change has not recovered.  VGON
+measured against it.  The level does not depend on the word: switch_bias's rail B copies rail A,
+whose level the loop sets, and the switches draw no DC current from it beyond leakage, which moves
+it by that current over B's conductance (about 0.1 S); in block runs the settled level after bit 13
+alone and after bits 12..0 differed by less than 0.01 mV.  So a VGON that is away from that level
+at the next change has not recovered.  VGON
 carries the oscillation's ripple (a few tenths of a mV at 12 and 24 GHz), which the period means
 leave out; the bump is taken on the samples, as the gates see it.  The bench fails when VGON's
 period mean is not back within 1 mV of the set-point at the next change (or at the end): a VGON
