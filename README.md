@@ -64,7 +64,7 @@ signed off.
 | max_step (stretch) | <= 26 ppm | 32.5 to 43.3 ppm | steps, model | missed (stretch) |
 | swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word) | whole, extracted | met, 17 mV to spare |
 | swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word); 0.683 V typical | whole, extracted | **missed, pending** |
-| power | <= 26 mW at typical | 22.9 mW | whole, extracted | met |
+| power | <= 26 mW at typical | 22.9 mW (extracted, before switch_bias's split rails); 25.1 mW with them (schematic, switch_bias 3.1 mA of it) | whole | met |
 | function_typ, function | cover margin >= 0 | 517 MHz (typical), 113 MHz (fast_cold) | whole, extracted | met |
 | startup | <= 20 ns at slow | 14.3 (slow_cold) / 16.5 ns (slow_hot) | startup, schematic | met (schematic) |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
@@ -72,10 +72,11 @@ signed off.
 | model_agree, phase_noise, logic rows | | not built | | pending |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
-| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 86.2 deg (slow_hot) | sb_level, sb_loop, schematic | met |
+| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
 | solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm | solve_check, model vs schematic | met |
 | trip_deviation (own) | each seed within 50 mV of the nominal trip | 27.7 mV (seed 3) | trip, schematic | met |
-| word_phase_kick, word_settle (own) | <= 20 mrad, <= 5 ns | not measured on this design | vgon_step | pending |
+| word_phase_kick (own) | <= 20 mrad | 74.9 (fast_cold) to 249.9 mrad (typical); 67 to 225 with VGON from an ideal source: the switch array's own edges | vgon_step, schematic | pending |
+| word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) | vgon_step, schematic | met |
 | rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model (extracted) | met |
 
 More: found codes (all-off search / all-on search, fused the larger) on the extraction: typical
@@ -169,7 +170,7 @@ benches on the extracted core, four corners side by side with other runs:
 |---|---|
 | whole, one corner (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 8.5 + 8 min (schematic, loaded); 27 min (extracted, load 12) |
 | startup, one corner (the trim, then 25 ns) | about 10 min (schematic) |
-| vgon_step, one corner | about 6.5 min (schematic) |
+| vgon_step, one corner (stripe solve, then 50 ns of pestrip at 1 ps steps) | about 6 to 7 min (schematic) |
 | trip, one seed (with its run without mismatch beside it) | 2 to 5 min (schematic, loaded) |
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
 | steps, one corner | about 7 s |
