@@ -255,10 +255,8 @@ array set PIN {
 }
 array set CELLW {sg13g2_inv_1 1.44 sg13g2_buf_1 1.92 sg13g2_buf_2 2.4 sg13g2_buf_4 3.84
     sg13g2_buf_8 6.24 sg13g2_buf_16 12 sg13g2_inv_16 9.12}
-proc ROW {yc x0 items} {
-    global PIN CELLW SPINE
-    set up {}; set dn {}
-    set x $x0
+# the devices' reach north and south of a row's centre line: {top bot}
+proc REACH {items} {
     set top 0; set bot 0
     foreach it $items {
         switch [lindex $it 0] {
@@ -270,6 +268,13 @@ proc ROW {yc x0 items} {
             C { set top [expr {max($top, 2.3)}]; set bot [expr {max($bot, 2.11)}] }
         }
     }
+    return [list $top $bot]
+}
+proc ROW {yc x0 items} {
+    global PIN CELLW SPINE
+    set up {}; set dn {}
+    set x $x0
+    lassign [REACH $items] top bot
     set ty1 [expr {$yc - $bot - 0.3}]   ;# tie strip, south of the lowest gate bar
     set ty0 [expr {$ty1 - 0.6}]
     foreach it $items {
@@ -378,18 +383,16 @@ proc CHANNEL {conns y0 dir} {
 }
 # a row's reach north and south of its centre line, channels included
 proc ROWH {items} {
-    set top 0; set bot 0; set up {}; set dn {}
+    lassign [REACH $items] top bot
+    set up {}; set dn {}
     foreach it $items {
         switch [lindex $it 0] {
             M {
                 lassign $it - name type w l nf D S G
-                set top [expr {max($top, $w/2.0 + 0.48)}]
-                set bot [expr {max($bot, $w/2.0 + 0.30)}]
                 foreach n [list $D $G] {if {$n ni $up} {lappend up $n}}
                 foreach n [list $S [expr {$type eq "pmos" ? "VDD" : "VSS"}]] {if {$n ni $dn} {lappend dn $n}}
             }
             C {
-                set top [expr {max($top, 2.3)}]; set bot [expr {max($bot, 2.11)}]
                 foreach {name cell A Y} [lindex $it 1] {foreach n [list $A $Y] {if {$n ni $up} {lappend up $n}}}
                 if {"VDD" ni $up} {lappend up VDD}
                 if {"VSS" ni $dn} {lappend dn VSS}
