@@ -46,6 +46,9 @@ COP OUTP 0 50f
 CON OUTN 0 50f
 XDET P N VREF DET REF_DET VBD VDD 0 peak_detector
 IAC N P dc 0 ac 1
+* only P and N are kept: 66 sweeps of every node
+* of the extracted core passed 6.6 GB in one run
+.save v(p) v(n)
 .control
 set num_threads=1
 set numdgt=12

@@ -124,7 +124,10 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - the k budget left no trip level
      - high
      - k per word within 0.95 to 1.05, r <= 1.1
-     - r 0.97 at typical (steps, model); k waits for make hold (pending hold-k)
+     - on the extracted core r = 1.29 at typical and 1.10 to 1.36 over the corners (steps, model;
+       pending rp-ratio); k per word in doc/hold.md (make hold, extracted); the trip placed from
+       them (VREF 0.164 V tried, not kept: doc/failures.md); swing_max 0.717 V at fast_cold
+       (pending)
    * - R3.4
      - a Ron loop holds every corner to the worst Ron
      - medium
@@ -160,5 +163,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
    * - R3.9
      - CI's verdict depends on the machine's load
      - high
-     - no wall-clock limits; parallel searches; detector bias without EN
-     - CI on a clean clone (README)
+     - no wall-clock limits; parallel searches; detector bias without EN; the trip's run without
+       mismatch starts near its trip; the extracted core's fingers joined for simulation
+     - CI on a clean clone passes (SIGNOFF OPEN) but takes about an hour, not 30 minutes
+       (pending ci-time)

@@ -48,6 +48,9 @@ def read_wrdata(path, names, scale="time", complex_values=False):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"read_wrdata: {path} holds a non-finite value")
+    # ngspice may write a row twice, identical in every column, at a breakpoint: keep the first
+    repeat = np.all(data[1:] == data[:-1], axis=1)
+    data = data[np.concatenate(([True], ~repeat))]
     x = data[:, 0]
     for k in range(len(names)):
         if not np.array_equal(data[:, per_vector * k], x):

@@ -201,3 +201,15 @@ def test_t90_fails_on_a_silent_or_short_record():
         t90(t, decaying, 0.0, 0.0)
     with pytest.raises(ValueError):
         t90(t[:1], decaying[:1], 0.0, 1e-12)
+
+
+def test_read_wrdata_drops_a_repeated_row_only(tmp_path):
+    """A row that ngspice writes twice at a breakpoint, identical, is read once; the same time
+    with another value still fails."""
+    f = tmp_path / "r.txt"
+    f.write_text("0 1\n1e-12 2\n1e-12 2\n2e-12 3\n")
+    d = read_wrdata(f, ["v"])
+    assert list(d["time"]) == [0, 1e-12, 2e-12]
+    f.write_text("0 1\n1e-12 2\n1e-12 2.5\n2e-12 3\n")
+    with pytest.raises(ValueError):
+        read_wrdata(f, ["v"])
