@@ -48,8 +48,12 @@ def read_wrdata(path, names, scale="time", complex_values=False):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"read_wrdata: {path} holds a non-finite value")
-    # ngspice may write a row twice, identical in every column, at a breakpoint: keep the first
-    repeat = np.all(data[1:] == data[:-1], axis=1)
+    # at a breakpoint ngspice may write two points closer than the file's 12 digits of time: the
+    # same printed time and values within 1e-9 (relative): keep the first
+    same_time = data[1:, 0] == data[:-1, 0]
+    close = np.all(np.abs(data[1:, 1:] - data[:-1, 1:])
+                   <= 1e-9 * np.maximum(1.0, np.abs(data[:-1, 1:])), axis=1)
+    repeat = same_time & close
     data = data[np.concatenate(([True], ~repeat))]
     x = data[:, 0]
     for k in range(len(names)):

@@ -204,12 +204,12 @@ def test_t90_fails_on_a_silent_or_short_record():
 
 
 def test_read_wrdata_drops_a_repeated_row_only(tmp_path):
-    """A row that ngspice writes twice at a breakpoint, identical, is read once; the same time
-    with another value still fails."""
+    """Two rows that ngspice writes at one printed time at a breakpoint, with values within 1e-9,
+    are read once; the same time with another value still fails."""
     f = tmp_path / "r.txt"
-    f.write_text("0 1\n1e-12 2\n1e-12 2\n2e-12 3\n")
+    f.write_text("0 1\n1e-12 0.6710215893441\n1e-12 0.6710215893571\n2e-12 3\n")
     d = read_wrdata(f, ["v"])
     assert list(d["time"]) == [0, 1e-12, 2e-12]
-    f.write_text("0 1\n1e-12 2\n1e-12 2.5\n2e-12 3\n")
+    f.write_text("0 1\n1e-12 0.67\n1e-12 0.68\n2e-12 3\n")
     with pytest.raises(ValueError):
         read_wrdata(f, ["v"])
