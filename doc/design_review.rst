@@ -159,7 +159,9 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - switches read inside core, both sides' currents; switches and tank at three frequencies
        and at the tank's DC level (the tail current's drop in the fixed stripes)
      - solve_check: 0.85 to 1.13 ppm against the 20 ppm row over the four corners (model against
-       schematic, single-bench runs; 28.2 ppm at slow_hot with the switches read at VDD)
+       schematic, single-bench runs; 28.2 ppm at slow_hot with the switches read at VDD); on the
+       extracted core 277.8 ppm at slow_hot (pending solve_error: the coupling between the tank's
+       and the switches' leads is not in either part of the characterisation)
    * - R3.9
      - CI's verdict depends on the machine's load
      - high

@@ -73,7 +73,7 @@ signed off.
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm | solve_check, model vs schematic | met |
+| solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm on the schematic; 277.8 ppm at slow_hot on the extraction | solve_check, model vs schematic / extracted | **missed on the extraction, pending** |
 | trip_deviation (own) | each seed within 50 mV of the nominal trip | 27.7 mV (seed 3) | trip, schematic | met |
 | word_phase_kick (own) | <= 20 mrad | 74.9 (fast_cold) to 249.9 mrad (typical); 67 to 225 with VGON from an ideal source: the switch array's own edges | vgon_step, schematic | pending |
 | word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) | vgon_step, schematic | met |
