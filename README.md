@@ -76,7 +76,7 @@ signed off.
 | solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm on the schematic; 277.8 ppm at slow_hot on the extraction | solve_check, model vs schematic / extracted | **missed on the extraction, pending** |
 | trip_deviation (own) | each seed within 50 mV of the nominal trip | 27.7 mV (seed 3) | trip, schematic | met |
 | word_phase_kick (own) | <= 20 mrad | 74.9 (fast_cold) to 249.9 mrad (typical); 67 to 225 with VGON from an ideal source: the switch array's own edges | vgon_step, schematic | pending |
-| word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) | vgon_step, schematic | met |
+| word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) on the schematic; 4.00 ns at slow_hot on the extraction (phase kick 148 mrad there) | vgon_step | met |
 | rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model (extracted) | met |
 
 More: found codes (all-off search / all-on search, fused the larger) on the extraction: typical
