@@ -64,7 +64,7 @@ signed off.
 | max_step (stretch) | <= 26 ppm | 32.5 to 43.3 ppm | steps, model | missed (stretch) |
 | swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word; the same with the split-rail switch_bias) | whole, extracted | met, 17 mV to spare |
 | swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word; the same with the split-rail switch_bias); 0.683 V typical | whole, extracted | **missed, pending** |
-| power | <= 26 mW at typical | 22.9 mW (extracted, before switch_bias's split rails); 25.1 mW with them (schematic, switch_bias 3.1 mA of it) | whole | met |
+| power | <= 26 mW at typical | 25.1 mW (extracted, with switch_bias's split rails; 22.9 mW before them) | whole, extracted | met |
 | function_typ, function | cover margin >= 0 | 517 MHz (typical), 113 MHz (fast_cold) | whole, extracted | met |
 | startup | <= 20 ns at slow | 18.2 ns at slow_hot on the extraction (split-rail switch_bias); 14.3 (slow_cold) / 16.5 ns (slow_hot) on the schematic | startup | met, 1.8 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
