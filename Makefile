@@ -42,13 +42,13 @@ build/layout/core_geom.txt: build/layout/core.gds
 spice/core_leads.spice: build/layout/core_geom.txt layout/leads.py
 	$(PYTHON) layout/leads.py build/layout/core_geom.txt > $@.tmp && mv $@.tmp $@
 
-# The drawn core's extraction (Magic, capacitance only: signoff extract), with each transistor's
-# fingers joined again into one multi-finger instance (layout/merge_fingers.py): the netlist that
-# signoff/pestrip.toml simulates for core, and the make targets outside the sign-off (fit, plots,
-# hold) with it.
+# The drawn core's extraction (Magic, capacitance only: signoff extract, with core.toml's own
+# netlist emptied so that Magic's is written), with each transistor's fingers joined again into one
+# multi-finger instance (layout/merge_fingers.py): the netlist that both sign-off configurations
+# simulate for core, and the make targets outside the sign-off (fit, plots, hold) with it.
 extracted: build/extracted/core_merged.spice
 build/extracted/core.spice: build/layout/core.gds build/layout/core.spice
-	signoff extract signoff/core.toml core
+	signoff extract -D core_extracted= signoff/core.toml core
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< > $@.tmp && mv $@.tmp $@

@@ -1,13 +1,20 @@
 """The core's extraction with its transistors' fingers joined again, for simulation.
 
 Magic extracts each finger of a multi-finger transistor as a device of its own: the drawn core
-comes out as some 2,200 MOS instances where its schematic has about 140 multi-finger ones, and the
-oscillator's transients slow by as much.  This joins every set of fingers that share gate, bulk,
-model, length and the pair of diffusion nets (either way round) into one instance with ng fingers:
-w is the sum of the fingers' widths, and the drain and source areas and perimeters are the sums of
-each finger's, each put on the side whose net it sits on.  Every other line, every one of Magic's
-capacitances included, is kept as it is.  The result is the netlist that signoff/pestrip.toml
-simulates for core (its `extracted` key); the sign-off matches it against the schematic.
+comes out as some 2,200 MOS instances where its schematic has about 140 multi-finger ones.  That
+is slow (the oscillator's transients take twice as long) and, with the kit's models, not what the
+kit describes: its MOS parameters give a transistor's outer fringe capacitance per instance,
+divided by ng (cfrw = '1e-16 / ng' for the PMOS), so one instance a finger counts that fringe once
+a finger.  Bit 13's switch (215 fingers, off) reads 511 fF drain capacitance as 215 instances and
+404 fF as one instance with ng = 215 (tt, 12 GHz); over the core the tank moves 2.7% down.
+
+This joins every set of fingers that share gate, bulk, model, length and the pair of diffusion nets
+(either way round) into one instance with ng fingers: w is the sum of the fingers' widths, and the
+drain and source areas and perimeters are the sums of each finger's, each put on the side whose
+net it sits on (the kit's model takes given areas as the device's totals).  Every other line, every
+one of Magic's capacitances included, is kept as it is.  The result is the netlist that both
+sign-off configurations simulate for core (their `extracted` key); the sign-off matches it against
+the schematic.
 
 Usage: python3 layout/merge_fingers.py build/extracted/core.spice > build/extracted/core_merged.spice
 """

@@ -377,3 +377,21 @@ the core is drawn. word_phase_kick stays pending with these figures.
 The oscillating tank also steps by 76 (fast_cold) to 456 ppm (typical) between two words that the
 stripe solve places 1 to 7 ppm apart, and runs 1% above the solve's frequency (12.197 against
 12.074 GHz, typical): the large-signal frequency is not the small-signal one word for word.
+
+## The core's own sign-off read the band 2.7% low (core_band_high on Magic's netlist)
+CI's `signoff run signoff/core.toml` failed core_band_high: 11.970 GHz at slow_hot against 12.15,
+where pestrip.toml's band_high read 12.265 GHz on the same layout. Cause: core.toml simulated
+Magic's netlist as it comes, one transistor instance a finger (2,219), and pestrip.toml the same
+netlist with each transistor's fingers joined into one instance with ng fingers (188). The kit's
+MOS parameters give the outer fringe capacitance per instance divided by ng (cfrw = '1e-16 / ng'
+for the PMOS, '2e-16 / ng' for the NMOS), so one instance a finger counts it once a finger. Bit
+13's switch (215 fingers, off, tt, 12 GHz): 511 fF drain capacitance as 215 instances, 404 fF as
+one instance with ng = 215, and 511 fF again as one instance with ng = 1: ng alone makes the
+difference. Over the core the tank sat 2.7% lower on Magic's netlist (the all-off word at tail
+code 0, slow_hot: 10.750 against 11.049 GHz). Fix: the kit describes a multi-finger transistor
+as one instance with ng, so core.toml too simulates the joined netlist (its `extracted` key);
+`make netlists` has Magic's own extraction written with that key emptied and joins it
+(layout/merge_fingers.py). core_band_high on it: 12.265 GHz at slow_hot (tank_ac, extracted).
+What stays: the band's 1.6% and 0.94% to spare at the two ends do not cover the 2.7% that the two
+ways of writing the same drawn fingers differ by; the joined netlist is the one that follows the
+kit's model.
