@@ -23,22 +23,23 @@ trip bench: the differential tank swing at which the comparator first says the s
 * each step: sqrt(2) x the RMS of v(p)-v(n) over the 12 periods (1 ns) before the strobe.
 *
 * trip_swing_mv: the mean of the measured swings of the last step with DEC = 0 and the first step with
-* DEC = 1 (the trip lies between them; half a step of interpolation, so a 4 mV step adds a uniform
-* +/-2 mV, 1.2 mV rms). The run fails (quit 1) if DEC is 1 at the window's bottom (k = 1), if it never
-* goes to 1 in the window, or if a measurement fails. (Strobe 0, at the 5% higher start, is not judged.)
+* DEC = 1 (the trip lies between them; half a step of interpolation, so a 6 mV step adds a uniform
+* +/-3 mV, 1.7 mV rms, which lifts a 12 mV sigma by 0.1 mV). The run fails (quit 1) if DEC is 1 at
+* the window's bottom (k = 1), if it never goes to 1 in the window, or if a measurement fails.
+* (Strobe 0, at the 5% higher start, is not judged.)
 * trip_settle_ns: after the 5% down-step at 10 ns, the time until DET - REF_DET stays within 0.7 mV
 * (2 mV of differential swing through the detector's gain of about 0.33) of its value at the strobe.
-* Window: from alo = 2.52 VREF (0.426 V at VREF = 0.169 V) up 26 steps of 4 mV: the staircase level
+* Window: from alo = 2.52 VREF (0.426 V at VREF = 0.169 V) up 18 steps of 6 mV: the staircase level
 * where the run without mismatch trips at slow_cold (about 0.486 V; the measured swing there is 0.473
-* V) less 60 mV, more than 4 sigma of the 40 seeds (12.1 mV), on the low side; that level plus 44 mV
+* V) less 60 mV, more than 4 sigma of the 40 seeds (12.1 mV), on the low side; that level plus 48 mV
 * on the high side.  The trip scales with VREF (the detector's ratios), so the window does.  Transient
 * steps of 6 ps (14 per period): the detector's hold node moves less than 0.1 mV against 1 ps steps; a
 * run takes about 1.5 minutes of CPU, as it stops once the trip is found.
 
 .param vref = 0.169
 .param alo = {2.52*vref}
-.param astep = 0.004
-.param nstep = 27
+.param astep = 0.006
+.param nstep = 19
 .param a0 = {1.05*alo}
 .param rs = 47.5
 
@@ -83,11 +84,11 @@ bdg decg 0 V = time > 25n ? v(dec)*v(trim_clk)/(v(vdd)*v(vdd)) : 0
 
 .control
 set num_threads=1
-* nstep = 27 (as the .param above): 28 intervals of 10 ns
-let nstep = 27
+* nstep = 19 (as the .param above): 20 intervals of 10 ns
+let nstep = 19
 save v(p) v(n) v(det) v(ref_det) v(dec) v(vdd) v(decg)
 stop when v(decg) > 0.5
-tran 6p 280n 0 6p
+tran 6p 200n 0 6p
 let halfv = 0.5*mean(v(vdd))
 let vpn = v(p) - v(n)
 let vdr = v(det) - v(ref_det)

@@ -9,9 +9,9 @@ trip_swing_mv, trip_step_k and trip_settle_ns as the deck does, and
                    50 mV bounds in every one of the 40 samples
 Outside a sample (no mismatch section in the header) it runs the deck once and prints no
 deviation.  The run without mismatch starts its staircase at NOMINAL_ALO (2.73 VREF, 0.462 V at
-VREF = 0.169 V), 6 steps under the staircase level where it trips at slow_cold (about 0.486 V),
-not at the deck's 2.52 VREF: it needs no room for the samples' spread, and stops at the trip
-about nine steps sooner.  A trip at or under that bottom fails the deck's own check (DEC high at
+VREF = 0.169 V), 24 mV (four 6 mV steps) under the staircase level where it trips at slow_cold
+(about 0.486 V), not at the deck's 2.52 VREF: it needs no room for the samples' spread, and stops
+at the trip about six steps sooner.  A trip at or under that bottom fails the deck's own check (DEC high at
 the first judged step).
 """
 from __future__ import annotations

@@ -59,7 +59,7 @@ signed off.
 |---|---|---|---|---|
 | band_low | all-off, highest f over 32 tail codes <= 11.98 GHz | 11.791 GHz (fast_cold) | tank_ac, extracted | met, 1.6% to spare |
 | band_high | all-on, lowest f over 32 tail codes >= 12.15 GHz | 12.265 GHz (slow_hot) | tank_ac, extracted | met, 0.94% to spare |
-| core_band_high (core.toml) | the same on Magic's own extraction | 12.187 GHz (slow_hot) with the schematic's stripe fit | tank_ac, extracted (doc/layout.md) | met; CI reruns it with the refit |
+| core_band_high (core.toml) | the same in the core's own configuration | 12.265 GHz (slow_hot); 11.970 GHz on Magic's netlist as written, one instance a finger (doc/failures.md) | tank_ac, extracted (fingers joined) | met, 0.94% to spare |
 | mean_step | <= 10 ppm | 6.37 (fast_cold) to 8.05 ppm (typical) | steps, model | met |
 | max_step (stretch) | <= 26 ppm | 32.5 to 43.3 ppm | steps, model | missed (stretch) |
 | swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word; the same with the split-rail switch_bias) | whole, extracted | met, 17 mV to spare |
@@ -68,7 +68,7 @@ signed off.
 | function_typ, function | cover margin >= 0 | 517 MHz (typical), 113 MHz (fast_cold) | whole, extracted | met |
 | startup | <= 20 ns at slow | 18.2 ns at slow_hot on the extraction (split-rail switch_bias); 14.3 (slow_cold) / 16.5 ns (slow_hot) on the schematic | startup | met, 1.8 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
-| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV) | trip, schematic | met |
+| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV), with the staircase's earlier 4 mV steps; CI runs 6 mV steps | trip, schematic | met |
 | model_agree, phase_noise, logic rows | | not built | | pending |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
@@ -171,7 +171,7 @@ benches on the extracted core, four corners side by side with other runs:
 | whole, one corner (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 8.5 + 8 min (schematic, loaded); 27 min (extracted, load 12) |
 | startup, one corner (the trim, then 25 ns) | about 10 min (schematic) |
 | vgon_step, one corner (stripe solve, then 50 ns of pestrip at 1 ps steps) | about 6 to 7 min (schematic) |
-| trip, one seed (with its run without mismatch beside it) | 2 to 5 min (schematic, loaded) |
+| trip, one seed (with its run without mismatch beside it; 6 mV steps) | 1.7 min (schematic, load 7) |
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
 | steps, one corner | about 7 s |
 | solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
