@@ -33,7 +33,8 @@ from .wave import peak_swing, read_wrdata
 CONDITIONS = [("trim", TESTER_VDD, TESTER_TEMP), ("1v08_m20", 1.08, -20.0), ("1v08_85", 1.08, 85.0),
               ("1v32_m20", 1.32, -20.0), ("1v32_85", 1.32, 85.0)]
 SLOT, SETTLE = 16e-9, 8e-9   # each word: 8 ns to settle, then 8 ns measured
-T_FIRST = 4e-9               # the first word's slot starts after EN (2 ns) and start-up
+T_FIRST = 22e-9              # the first word's slot (held from the start) ends 22 ns + SLOT in:
+#                             measured from 30 ns, past EN (2 ns) and start-up (12 to 18 ns)
 
 
 def cells() -> list[Path]:
@@ -138,13 +139,11 @@ def table(results: dict, started: float) -> str:
            "drawn resistance in spice/core_leads.spice), the other blocks' schematics and the stripe",
            "model, each process's passives at its paired corner.",
            (f"Run took {time.time() - started:.0f} s." if started is not None else
-            "Table written from the folders of the run (--from-files): its ngspice runs took "
-            "about 45 minutes beside other work."), "",
-           "Read first: the first word (all-off) is measured 12 to 20 ns after the start, EN at 2 ns,",
-           "inside the start-up (12 to 17 ns from EN at the slow corners): its swing, its k and r",
-           "below are not hold figures (whole, extracted, gives the settled all-off swing: 0.417 to",
-           "0.504 V over the corners).  The other words are measured after 20 ns.  The runs used",
-           "switch_bias before its split rails (same VGON level).",
+            "Table written from the folders of an earlier run (--from-files)."), "",
+           f"The first word (all-off) is held from the start and measured from "
+           f"{(T_FIRST + SETTLE) * 1e9:.0f} ns, EN at 2 ns,",
+           "past the start-up (12 to 18 ns from EN at the slow corners); each later word is",
+           f"measured over the last {(SLOT - SETTLE) * 1e9:.0f} ns of its {SLOT * 1e9:.0f} ns slot.",
            "",
            "k = the word's differential swing (peak) at the condition over its swing at the trim",
            "conditions (1.2 V, 27 C) with the same fused code; r = the higher end word's swing",
