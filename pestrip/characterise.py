@@ -148,11 +148,11 @@ def _core_instance() -> str:
             f"XLEADS CP CN {ca} {cb} P N {a} {bb} core_leads")
 
 
-def surroundings(en: str = "{en*vdd}", words: str = "0") -> str:
-    """The tank's neighbours as pestrip has them: core (tail code TANK_CODE), bias, the buffer
-    with the doubler's 50 fF per side and the detector; EN from the parameter en, each word pin
-    at `words` (an expression)."""
-    code = "\n".join(f"VTC{k} TC{k} 0 {{{(TANK_CODE >> k) & 1}*vdd}}" for k in range(5))
+def surroundings(en: str = "{en*vdd}", words: str = "0", tail_code: int = TANK_CODE) -> str:
+    """The tank's neighbours as pestrip has them: core (tail code TANK_CODE unless given), bias,
+    the buffer with the doubler's 50 fF per side and the detector; EN from the parameter en, each
+    word pin at `words` (an expression)."""
+    code = "\n".join(f"VTC{k} TC{k} 0 {{{(tail_code >> k) & 1}*vdd}}" for k in range(5))
     return f"""
 .param en=1
 VDD VDD 0 {{vdd}}
