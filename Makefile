@@ -1,6 +1,7 @@
 # pestrip: build from source, test, and run the main bench.
 #   make          the whole oscillator at the typical corner (the main job)
 #   make test     the project's tests
+#   make logic    the trim logic's Icarus bench and reset test
 #   make signoff  the sign-off, every configuration in signoff/
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -11,7 +12,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists extracted layout layout-plot test signoff blocks fit plots hold crossings clean
+.PHONY: all netlists extracted layout layout-plot test signoff logic blocks fit plots hold crossings clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
@@ -81,6 +82,11 @@ test: netlists
 signoff: netlists
 	@for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  signoff run $$f || exit 1; done
+
+# The trim logic's self-checking bench and reset test in Icarus (the sign-off's bench logic): prints
+# each miss and unknown, then failures and unknown_after_reset; logs in build/logic.
+logic:
+	$(PYTHON) -m pestrip.logic_bench
 
 # Design benches of the leaf blocks at typical (figures printed, nothing judged).
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))

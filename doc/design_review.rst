@@ -25,8 +25,11 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - high
      - comparator strobed on TRIM_CLK's falling edge through a kit inverter
      - trim_logic block bench (a stand-in comparator answering after the falling edge): every trial
-       right at typical. The Icarus bench with a latency model and the per-code sweep are pending
-       (logic-bench, sweep-per-code)
+       right at typical. The logic bench (rtl/trim_sar_tb.sv; comparator model answering 0.2 to
+       4.8 ns after its strobe, the falling edge): every trial strobed steady and right, 0 misses of
+       3,993 checks (`signoff sim` logic, RTL in Icarus); the same bench with the search clocked on
+       the falling edge, sampling DEC at the strobe, gave 618 misses (a scratch copy, not a
+       planted fault). The per-code sweep is pending (sweep-per-code)
    * - DR2
      - the fixed trim word is not the lower-swing end everywhere
      - high
@@ -82,7 +85,10 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - the tail range and the search's end codes
      - medium
      - search from 31; tester rejects 0 and 31
-     - found 16 (typical) and 17 (slow_cold), inside 1..30 (whole, schematic)
+     - found 16 (typical) and 17 (slow_cold), inside 1..30 (whole, schematic); the logic bench's
+       thresholds 0, 1, 16, 31, none (FOUND 31) and every one in between: 0 misses (logic, RTL in
+       Icarus); the planted fault trim_last_decision_dropped (FOUND one code high after an even
+       threshold) gave 262 misses on a scratch copy
    * - DR12
      - the weights' spread was not budgeted
      - high

@@ -10,7 +10,7 @@ name their command. Nothing here is from an extracted layout: the core is not dr
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| DR1 | the search read each decision one trial late | spice/pestrip.spice strobes the comparator on TRIM_CLK's falling edge through a kit sg13g2_inv_1; benches/blocks/trim_logic_tb.sp (the trim logic in d_cosim between kit cells, a comparator stand-in deciding on the falling edge and answering 150 ps after it, so a same-edge sample would fail) | trim_logic_tb at typical (`make blocks`): found 21, 0 and 31 (none clears) for thresholds 21, 0 and none, every trial code right (trials_ok = 1), clock to TC 187 ps. The Icarus self-checking bench with a latency comparator model and the per-code sweep are not built yet (pending) |
+| DR1 | the search read each decision one trial late | spice/pestrip.spice strobes the comparator on TRIM_CLK's falling edge through a kit sg13g2_inv_1; benches/blocks/trim_logic_tb.sp (the trim logic in d_cosim between kit cells, a comparator stand-in deciding on the falling edge and answering 150 ps after it, so a same-edge sample would fail) | trim_logic_tb at typical (`make blocks`): found 21, 0 and 31 (none clears) for thresholds 21, 0 and none, every trial code right (trials_ok = 1), clock to TC 187 ps. The logic bench (rtl/trim_sar_tb.sv, a comparator model answering 0.2 to 4.8 ns after its strobe): every trial strobed steady and right, 0 misses of 3,993 checks (`signoff sim` logic, RTL in Icarus); with the search clocked on the falling edge (a scratch copy) 618 misses. The per-code sweep is not built yet (pending) |
 | DR2 | the fixed trim word is not the lowest-swing end everywhere | steps prints rp_ratio at each corner; the whole bench searches at all-off and all-on and fuses the larger code (pestrip/trimmed.py) | rp_ratio 0.99 (slow_hot), 0.80 (slow_cold), 1.16 (fast_cold), 1.06 (typical): outside 0.85 to 1.2 at slow_cold (pending rp-ratio, three attempts in doc/failures.md); both searches run at every corner, found all-off / all-on 17/16, 23/24, 23/24, 13/6: the larger end flips between corners, as the finding said |
 | DR3 | trim steps kick the shared bias line | tail_step bench (benches/blocks/tail_step_tb.sp), project row tail_settle (VBT within 1% in 1 ns) at every corner | vbt_settle_ns 0.31 to 0.48 over the four corners (signoff run), met |
 | DR4 | the start-up bench did not start from 1 mV | startup bench: operating point with EN low and no .ic, the trim first, then a second run with the fused code and a charge of C_tank x 1 mV at EN's 50% point; prints start_imbalance_mv beside t90_ns; tests/test_wave.py checks t90 on known exponential and first-order envelopes | start_imbalance_mv 1.08 at slow_hot and slow_cold; t90 8.47 and 6.33 ns (signoff run), met; t90 tests pass (make test). Read off the slow_hot waveform: the 1 mV kick decays to about 0.1 mV before the tail's current is up (about 2 to 3 ns after EN), and growth runs from there; t90 counts from EN's 50% point, so this is inside the figure |
@@ -20,7 +20,7 @@ name their command. Nothing here is from an extracted layout: the core is not dr
 | DR8 | gain-cell gm and capacitance budgeted apart | tank_ac prints tail_shift_pct, the half-spread of f over the 32 tail codes | tail_shift_pct 0.22 to 0.26% over the corners, within 0.3% (signoff run) |
 | DR9 | CI time | trip is one transient per seed with an amplitude staircase; start-up's second run is 25 ns; CI's and each bench's wall times in the README | CI's time and the benches' wall times in the README; CI took 1,526 s on a clean clone (the sign-off's spec group 1,523 s on 8 cores) |
 | DR10 | one fused code across temperature | IBIAS PTAT in every bench; the stripes' resistance carries TopMetal2's 3800 ppm/K; whole and startup trim at 27 C and 1.2 V and run the corner's temperature and supply with that code | done in the benches; the per-process-and-supply temperature sweep (make target, recorded) is not built yet (pending sweep-temperature). The slow corners show the fused code's drift: see swing_min |
-| DR11 | the tail range and the search's end codes | trim_sar searches from 31 (exact for 0..31, 31 when none clears); benches/blocks/trim_logic_tb.sp covers thresholds 21, 0 and none; whole prints found at every corner | trim_logic_tb: thresholds 21, 0 and none give 21, 0, 31; thresholds 1, 16, 31 wait for the logic bench (pending); found 6 to 24 over the corners, inside 1..30 |
+| DR11 | the tail range and the search's end codes | trim_sar searches from 31 (exact for 0..31, 31 when none clears); benches/blocks/trim_logic_tb.sp covers thresholds 21, 0 and none; whole prints found at every corner | trim_logic_tb: thresholds 21, 0 and none give 21, 0, 31; the logic bench covers 0, 1, 16, 31, none (FOUND 31) and every threshold in between: 0 misses (RTL in Icarus); found 6 to 24 over the corners, inside 1..30 |
 | DR12 | the weights' spread was not budgeted | steps prints n_in_band at every corner; doc/plots/steps_density.png plots the sorted-frequency density | n_in_band 2,060 (fast_cold) to 2,400 (typical) against 1,410; weights in ratio 1.89 (span 3,900:1); max step 32 to 58 ppm, the stretch row missed |
 
 ## Second review of the plan
