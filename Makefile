@@ -12,7 +12,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists extracted layout layout-plot test signoff logic blocks fit plots hold crossings clean
+.PHONY: all netlists extracted layout layout-plot test signoff logic blocks fit plots hold crossings clean code-table sweep-codes
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
@@ -115,3 +115,13 @@ clean:
 build/rtl/trim_sar.vvp: rtl/trim_sar_cosim.v rtl/trim_sar.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s trim_sar_cosim -o $@ $^
+
+# Every word's frequency at each corner from the stripe model (build/code_table/, doc/code_table.md).
+code-table: netlists
+	$(PYTHON) -m pestrip.code_table -j 4
+
+# Every tail code's swing at both end words (typical, slow_hot, slow_cold) and the search's code
+# against the per-code comparator decisions at the tester's conditions (doc/sweep_codes.md,
+# doc/plots/swing_vs_code.png); about an hour of ngspice on four cores.
+sweep-codes: netlists
+	$(PYTHON) -m pestrip.sweep_codes -j 4
