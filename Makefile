@@ -3,6 +3,7 @@
 #   make test     the project's tests
 #   make logic    the trim logic's Icarus bench and reset test
 #   make signoff  the sign-off, every configuration in signoff/
+#   make flow     the trim logic through the stock OpenROAD flow
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -12,7 +13,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
 
-.PHONY: all netlists extracted layout layout-plot test signoff logic blocks fit plots hold crossings clean code-table sweep-codes
+.PHONY: all netlists extracted layout layout-plot test signoff logic blocks fit plots hold crossings clean code-table sweep-codes flow
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
@@ -107,6 +108,11 @@ hold: netlists
 # Each block's shortest bench at the crossings of the ranges (writes doc/crossings.md).
 crossings: netlists
 	$(PYTHON) -m pestrip.crossings -j $(shell nproc)
+
+# The trim logic through the kit's stock OpenROAD flow ($FLOW_HOME): synthesis to detailed route
+# with the slow and fast corners, then the routed design timed at each alone (build/flow; doc/flow.md).
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
