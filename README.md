@@ -71,7 +71,9 @@ signed off.
 | trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV), with the staircase's earlier 4 mV steps; CI runs 6 mV steps | trip, schematic | met |
 | logic_bench | the trim logic's self-checking bench: no miss | 0 misses of 3,993 checks | logic, RTL in Icarus (no corner) | met |
 | logic_reset | no unknown output after EN low and its release | 0 unknown of 816 looks | logic, RTL in Icarus (no corner) | met |
-| model_agree, phase_noise, slack_slow, slack_fast, route_violations | | not built | | pending |
+| model_agree, phase_noise | | not built | | pending |
+| slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.42 ns (slow), -0.56 ns (fast): TC 1.52 ns after TRIM_CLK against the plan's 0.3 ns; every other path meets | flow, routed gates | **missed, pending** |
+| route_violations | 0 after detailed routing | 0 | flow, routed gates | met |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
@@ -92,7 +94,8 @@ table (make hold, doc/hold.md), the crossings (doc/crossings.md, schematic), the
 
 ## Set-up and use
 
-Needs: ngspice 45, xschem, Icarus Verilog, Magic 8.3 (the core's layout), GNU make, Python 3 with NumPy and pytest (matplotlib
+Needs: ngspice 45, xschem, Icarus Verilog, Magic 8.3 (the core's layout), OpenROAD, Yosys and the
+stock OpenROAD flow scripts in `$FLOW_HOME` (the trim logic's flow), GNU make, Python 3 with NumPy and pytest (matplotlib
 for `make plots` only), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and **`signoff`**, the
 sign-off command that judges every row of the specification (`signoff help`). Only a run whose last
 line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -129,6 +132,10 @@ in signoff/ (pestrip.toml, core.toml).
   and none, TRIM_REQ's edges at nine phases against TRIM_CLK, TRIM_REQ dropped and EN falling
   mid-search, TRIM_WORD on TC) and its reset test (trim_sar_reset_tb.sv: every output looked at
   for X or Z each half cycle from EN low on).
+- `flow/`: trim_sar through the kit's stock OpenROAD flow on ihp-sg13g2: config.mk, the
+  constraints trim_sar.sdc, run.sh (`make flow`: a run folder under build/, synthesis to detailed
+  route with the slow and fast Liberty) and sta.tcl (the routed design timed at each corner alone,
+  5% derate); the command bench flow (pestrip/flow_bench.py) runs it (doc/flow.md).
 - `pestrip/`: product Python: measurements (wave, q2, steps), the stripe model and network solve
   (stripes), the block characterisation for it (characterise), the command benches (steps_bench,
   whole_bench, startup_bench, with the tester's trim in trimmed; logic_bench, which runs the two
@@ -186,6 +193,7 @@ benches on the extracted core, four corners side by side with other runs:
 | solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
 | tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
 | `make layout` (Magic, batch) | about 10 s |
+| flow (the stock OpenROAD flow to detailed route, then timing at two corners; 2 threads) | 1 min 44 s (load 6 to 22) |
 | `make test` | under 1 s |
 
 The whole clean-clone CI is over the 30 minutes aimed at (pending ci-time): its figure is in the

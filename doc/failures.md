@@ -395,3 +395,23 @@ as one instance with ng, so core.toml too simulates the joined netlist (its `ext
 What stays: the band's 1.6% and 0.94% to spare at the two ends do not cover the 2.7% that the two
 ways of writing the same drawn fingers differ by; the joined netlist is the one that follows the
 kit's model.
+
+## The trim logic's gates miss the trial's budget for TC (slack_slow, slack_fast; open)
+Seen: the bench flow (the stock OpenROAD flow, routed, OpenRCX, 5% derate, 23 December 2026; doc/flow.md)
+gives TC at its pins 1.52 ns after TRIM_CLK rises at the slow corner and 0.66 ns at the fast
+corner, where flow/trim_sar.sdc asks for 0.3 ns: slack -1.42 and -0.56 ns. Every other path
+meets (DEC 1.95 ns at slow, between registers 7.3 ns, hold 0.16 ns at fast).
+Cause: the plan's trial timing gives each trial half a period (TC on the rising edge, the
+comparator's strobe on the falling edge) and the cells 0.3 ns of it, the tail, tank and detector
+the rest; the trim logic's model in the benches (d_cosim with kit cells, spice/trim_logic.spice)
+answers in about 0.19 ns at typical, so the whole and startup benches ran their searches with
+that. The gates take the clock tree (0.34 ns at slow), a register's clock to Q (0.32 ns) and
+TC's two muxes with the output buffer (0.86 ns). A TC taken straight from registers with one mux
+for TRIM_WORD would still be about 1 ns at slow (estimated from the same report's stage delays,
+not run), and the detector already takes 2.1 to 2.6 ns to settle within 2 mV (peak_detector_tb,
+make crossings).
+Fix: not made. The constraint stays as the plan states it, so the rows show the miss. Either
+the trial gets more than half a period (for example a trial every two clocks, the strobe a period
+and a half after TC moves: the RTL, the comparator bench's timing and the plan change), or the
+whole and startup benches take TC as late as the gates give it and show that the search still
+finds its code at the slow corners.
