@@ -193,7 +193,7 @@ benches on the extracted core, four corners side by side with other runs:
 | solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
 | tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
 | `make layout` (Magic, batch) | about 10 s |
-| flow (the stock OpenROAD flow to detailed route, then timing at two corners; 2 threads) | 1 min 44 s (load 6 to 22) |
+| flow (the stock OpenROAD flow to detailed route, then timing at two corners; 2 threads) | 1 min 35 s to 1 min 48 s (load 6 to 21) |
 | `make test` | under 1 s |
 
 The whole clean-clone CI is over the 30 minutes aimed at (pending ci-time): its figure is in the

@@ -33,11 +33,11 @@ read (tests/test_flow_bench.py).
 
 ## The run
 
-`signoff sim signoff/pestrip.toml flow --out build/run_flow`, 23 December 2026, commit 71c066d,
-beside other work (load average 18 to 20 on 8 cores): 1 min 48 s wall in all; the flow, synthesis
-to detailed route, 107 s of it by run.sh's own count (global route 19 s, detailed route 38 s), the
-two timing sessions about a second each. Routed gates, OpenRCX parasitics; no transistor-level
-simulation.
+`signoff sim signoff/pestrip.toml flow --out build/run_flow`, 23 December 2026, commit 9c94259,
+beside other work (load average 19 to 21 on 8 cores): 1 min 35 s wall in all; the flow, synthesis
+to detailed route, 93 s of it by run.sh's own count (global route 19 s, detailed route 32 s), the
+two timing sessions under a second each. Two earlier runs of the same files gave the same figures
+in 1 min 44 s and 1 min 48 s. Routed gates, OpenRCX parasitics; no transistor-level simulation.
 
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
