@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Plots the datasheet's tuning curves from the stripe-network solve at the typical corner.
 
-The switch and tank admittances come from ngspice on the schematic cells at typical (as the steps
-bench takes them); the 16,384 words' frequencies and R_p from the network solve (model).  Writes
+The switch and tank admittances come from ngspice at typical on the extracted core (capacitance
+only, fingers joined, with its leads) and the other blocks' schematics, as the steps bench takes
+them; the 16,384 words' frequencies and R_p from the network solve (model).  Writes
 doc/plots/steps_density.png: the density of the sorted frequencies over the tuning range, with
 the band and a flat density for the same count, and R_p of every word against its frequency.
 Run from the project's root after `make netlists`: python3 model/plot_steps.py
@@ -42,7 +43,7 @@ def main():
         a.axvline(x / 1e9, color="tab:red", lw=0.8)
         b.axvline(x / 1e9, color="tab:red", lw=0.8)
     a.set_ylabel("words per bin")
-    a.set_title("pestrip: 16,384 words at typical (network solve, schematic admittances)", fontsize=9)
+    a.set_title("pestrip: 16,384 words at typical (network solve, admittances from the extracted core)", fontsize=9)
     a.legend(fontsize=8)
     b.plot(f / 1e9, rp, ".", ms=0.8, color="tab:green")
     b.set_xlabel("frequency (GHz); band 11.98 to 12.15 GHz in red")
