@@ -10,13 +10,14 @@ PYTHON ?= python3
 SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VVP      := build/rtl/trim_sar.vvp
+OSDI     := build/model/pestrip_osc.osdi
 
-.PHONY: all netlists extracted layout layout-plot test signoff blocks fit plots hold crossings clean
+.PHONY: all netlists model extracted layout layout-plot test signoff blocks fit plots hold crossings clean
 all: netlists
 	signoff sim signoff/pestrip.toml whole --corner typical
 
 netlists: $(NETLISTS) build/xschem/switch_bias_open.spice build/layout/core.spice $(VVP) \
-  build/layout/core.gds build/extracted/core_merged.spice
+  build/layout/core.gds build/extracted/core_merged.spice $(OSDI)
 
 # The core as the sign-off compares and simulates it (LVS's schematic): the hand-written level
 # spice/core.spice without estimated wire loads (CW*: the drawn core's extraction replaces them)
@@ -104,6 +105,13 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# The oscillator's Verilog-A model for ngspice (OpenVAF; [spice] osdi in signoff/pestrip.toml
+# loads it).  A generic CPU target: OpenVAF's default, the build machine's own CPU, is not portable.
+model: $(OSDI)
+$(OSDI): model/pestrip_osc.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
 # The trim logic for ngspice's d_cosim (Icarus).
 build/rtl/trim_sar.vvp: rtl/trim_sar_cosim.v rtl/trim_sar.sv

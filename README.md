@@ -69,7 +69,8 @@ signed off.
 | startup | <= 20 ns at slow | 18.2 ns at slow_hot on the extraction (split-rail switch_bias); 14.3 (slow_cold) / 16.5 ns (slow_hot) on the schematic | startup | met, 1.8 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
 | trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV), with the staircase's earlier 4 mV steps; CI runs 6 mV steps | trip, schematic | met |
-| model_agree, phase_noise, logic rows | | not built | | pending |
+| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot; slow_cold not run here; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted | met |
+| phase_noise, logic rows | | not built | | pending |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
@@ -90,7 +91,7 @@ table (make hold, doc/hold.md), the crossings (doc/crossings.md, schematic), the
 
 ## Set-up and use
 
-Needs: ngspice 45, xschem, Icarus Verilog, Magic 8.3 (the core's layout), GNU make, Python 3 with NumPy and pytest (matplotlib
+Needs: ngspice 45, xschem, Icarus Verilog, Magic 8.3 (the core's layout), OpenVAF (the Verilog-A model), GNU make, Python 3 with NumPy and pytest (matplotlib
 for `make plots` only), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and **`signoff`**, the
 sign-off command that judges every row of the specification (`signoff help`). Only a run whose last
 line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -104,7 +105,8 @@ design benches at typical, figures printed), `make fit` (the stripe model's fit,
 spice/stripe_inductor.spice and spice/stripe_params.json), `make plots`, `make crossings`
 (doc/crossings.md), `make hold` (doc/hold.md), `make layout` (the core's GDS and its leads'
 resistances), `make layout-plot` (doc/plots/core_layout.png), `make extracted` (the core's
-extraction with its fingers joined; `make netlists` makes it too).
+extraction with its fingers joined; `make netlists` makes it too), `make model` (the Verilog-A
+model compiled with OpenVAF into build/model/pestrip_osc.osdi; `make netlists` makes it too).
 `.ci/run` installs what CI uses, builds everything from source (the layout and its extraction
 included), runs `make test`, prints the pending list and runs `signoff run` on each configuration
 in signoff/ (pestrip.toml, core.toml).
@@ -124,7 +126,10 @@ in signoff/ (pestrip.toml, core.toml).
 - `rtl/`: trim_sar.sv (synthesisable) and its d_cosim wrapper.
 - `pestrip/`: product Python: measurements (wave, q2, steps), the stripe model and network solve
   (stripes), the block characterisation for it (characterise), the command benches (steps_bench,
-  whole_bench, startup_bench, with the tester's trim in trimmed).
+  whole_bench, startup_bench, with the tester's trim in trimmed), the Verilog-A model's parameters
+  from block runs (osc_params) and its bench against the transistors (agree_bench).
+- `model/`: pestrip_osc.va, the oscillator's Verilog-A model (a tank with the gain cell's
+  limiting negative conductance, ddt only; doc/model.md), and the stripe fit's scripts.
 - `benches/`: plain decks (tank_ac, trip, tail step in blocks/) and the decks of the command
   benches (trim, whole, startup on pestrip_tb); `benches/blocks/` the leaf blocks' design benches.
 - `layout/`: core.tcl (the core in Magic, `make layout`), leads.py (its leads' resistances into
@@ -175,6 +180,7 @@ benches on the extracted core, four corners side by side with other runs:
 | tank_ac, one corner (66 AC sweeps) | about 1 min |
 | steps, one corner | about 7 s |
 | solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
+| agree, one corner (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients side by side) | about 2 min (extracted, load 8) |
 | tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
 | `make layout` (Magic, batch) | about 10 s |
 | `make test` | under 1 s |

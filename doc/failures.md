@@ -395,3 +395,20 @@ as one instance with ng, so core.toml too simulates the joined netlist (its `ext
 What stays: the band's 1.6% and 0.94% to spare at the two ends do not cover the 2.7% that the two
 ways of writing the same drawn fingers differ by; the joined netlist is the one that follows the
 kit's model.
+
+## The Verilog-A model's first cut ran 0.55% fast
+Seen: with the tank's L, C and R_p from its AC with EN low (tail off) and the gain cell's DC law,
+the model at the all-off word, tail code 24, ran at 11.549 GHz. The transistor transient of the
+same tank ran at 11.485 GHz (typical, exploratory runs: +0.55%, where model_agree allows 0.5%).
+The same tank's AC with EN high resonates at 11.381 GHz (-0.9%). A first-order lag on the cell's
+current, read from its small-signal admittance against its DC slope, overshot to -0.43%.
+Cause: the running pair's capacitance at the fundamental depends on the swing. Over the idle
+core's it adds 43 fF at 20 mV, 26 fF at 0.30 V and 15 fF at 0.45 V (the core driven across P-N
+at 11.55 GHz). Neither small-signal value holds at the swing, and the model's own harmonic shift
+is only -0.01%.
+Fix: C_cell in the model, the running cell's added capacitance at the fundamental. The bench agree
+reads it from the core driven at the word's idle resonance and at the swing that the model's law
+balances against R_p. The model then agrees within 0.06% (typical), 0.03% (slow_hot) and 0.15%
+(fast_cold), both end words (agree, model against extracted; doc/model.md).
+The same runs showed an integrator error: the model at a 1 ps maximum step (gear) read 0.17% low.
+It now runs at 0.05 ps, where 0.1 ps agrees to 0.001%.
