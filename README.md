@@ -98,7 +98,7 @@ line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that 
 `signoff/pending`, which CI prints.
 
     make          # the main job: the whole oscillator (trim, then four words) at typical
-    make test     # the project's tests (measurements, stripe model, trim decoding)
+    make test     # the project's tests (measurements, stripe model, trim decoding, Verilog-A model)
 
 More targets: `make signoff` (every configuration in signoff/), `make blocks` (the leaf blocks'
 design benches at typical, figures printed), `make fit` (the stripe model's fit, which writes
@@ -183,7 +183,7 @@ benches on the extracted core, four corners side by side with other runs:
 | agree, one corner (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients side by side) | about 2 min (extracted, load 8) |
 | tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
 | `make layout` (Magic, batch) | about 10 s |
-| `make test` | under 1 s |
+| `make test` | about 4 s (two short ngspice runs of the Verilog-A model) |
 
 The whole clean-clone CI is over the 30 minutes aimed at (pending ci-time): its figure is in the
 closing record of the run that landed this design.
