@@ -69,7 +69,7 @@ signed off.
 | startup | <= 20 ns at slow | 18.2 ns at slow_hot on the extraction (split-rail switch_bias); 14.3 (slow_cold) / 16.5 ns (slow_hot) on the schematic | startup | met, 1.8 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
 | trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV), with the staircase's earlier 4 mV steps; CI runs 6 mV steps | trip, schematic | met |
-| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot; slow_cold not run here; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted | met |
+| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted | met |
 | phase_noise, logic rows | | not built | | pending |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |

@@ -408,7 +408,7 @@ at 11.55 GHz). Neither small-signal value holds at the swing, and the model's ow
 is only -0.01%.
 Fix: C_cell in the model, the running cell's added capacitance at the fundamental. The bench agree
 reads it from the core driven at the word's idle resonance and at the swing that the model's law
-balances against R_p. The model then agrees within 0.06% (typical), 0.03% (slow_hot) and 0.15%
-(fast_cold), both end words (agree, model against extracted; doc/model.md).
+balances against R_p. The model then agrees within 0.06% (typical), 0.03% (slow_hot), 0.07%
+(slow_cold) and 0.15% (fast_cold), both end words (agree, model against extracted; doc/model.md).
 The same runs showed an integrator error: the model at a 1 ps maximum step (gear) read 0.17% low.
 It now runs at 0.05 ps, where 0.1 ps agrees to 0.001%.

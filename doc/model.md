@@ -53,8 +53,7 @@ frequency and 1% in swing.
 ## Agreement
 
 Runs: `signoff sim signoff/pestrip.toml agree --corner C`, one corner at a time, 23 December 2026.
-The model is compared with transistor transients on the extracted core. slow_cold was not run
-here; CI runs it.
+The model is compared with transistor transients on the extracted core, at all four corners.
 
 | corner | word | f model (GHz) | f transistors (GHz) | error | swing model / transistors (V) | swing error |
 |---|---|---|---|---|---|---|
@@ -62,11 +61,14 @@ here; CI runs it.
 | typical | all-on | 12.9204 | 12.9140 | +0.050% | 0.534 / 0.643 | -17.0% |
 | slow_hot | all-off | 11.0742 | 11.0715 | +0.025% | 0.322 / 0.348 | -7.5% |
 | slow_hot | all-on | 12.3856 | 12.3861 | -0.004% | 0.449 / 0.524 | -14.4% |
+| slow_cold | all-off | 11.1024 | 11.1093 | -0.062% | 0.342 / 0.407 | -15.9% |
+| slow_cold | all-on | 12.4306 | 12.4336 | -0.024% | 0.392 / 0.467 | -16.2% |
 | fast_cold | all-off | 11.8869 | 11.8914 | -0.038% | 0.417 / 0.507 | -17.8% |
 | fast_cold | all-on | 13.4747 | 13.4551 | +0.146% | 0.606 / 0.721 | -15.9% |
 
-f_err_pct, the row model_agree (at most 0.5%), is 0.058% at typical, 0.025% at slow_hot and
-0.146% at fast_cold. The swing error (amp_err_pct) is 17.0%, 14.4% and 17.8%. No row judges it;
+f_err_pct, the row model_agree (at most 0.5%), is 0.058% at typical, 0.025% at slow_hot, 0.062%
+at slow_cold and 0.146% at fast_cold. The swing error (amp_err_pct) is 17.0%, 14.4%, 16.2% and
+17.8%. No row judges it;
 it is listed in signoff/pending.
 
 Parameters at typical: gm 27.8 mS, I_tail 6.02 mA, shape 4.03. All-off: L 133.9 pH, C 1.419 pF,
@@ -74,8 +76,8 @@ R_p 112.1 ohm, C_cell 17.1 fF. All-on: L 122.8 pH, C 1.224 pF, R_p 147.2 ohm, C_
 
 ### Why C_cell
 
-The idle tank's own resonance (f_idle) is 0.50 to 0.85% above the transistors at the corners that
-were run. The running pair's capacitance at the swing lies between its idle and its small-signal
+The idle tank's own resonance (f_idle) is 0.48 to 0.85% above the transistors at the four
+corners. The running pair's capacitance at the swing lies between its idle and its small-signal
 running values. At typical, all-off, from exploratory driven runs of the core at 11.55 GHz, over
 the idle core's 1.239 pF:
 
