@@ -68,8 +68,7 @@ The model is compared with transistor transients on the extracted core, at all f
 
 f_err_pct, the row model_agree (at most 0.5%), is 0.058% at typical, 0.025% at slow_hot, 0.062%
 at slow_cold and 0.146% at fast_cold. The swing error (amp_err_pct) is 17.0%, 14.4%, 16.2% and
-17.8%. No row judges it;
-it is listed in signoff/pending.
+17.8%. No row judges it; it is listed in signoff/pending.
 
 Parameters at typical: gm 27.8 mS, I_tail 6.02 mA, shape 4.03. All-off: L 133.9 pH, C 1.419 pF,
 R_p 112.1 ohm, C_cell 17.1 fF. All-on: L 122.8 pH, C 1.224 pF, R_p 147.2 ohm, C_cell 10.6 fF.
