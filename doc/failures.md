@@ -410,11 +410,21 @@ TC's two muxes with the output buffer (0.86 ns). A TC taken straight from regist
 for TRIM_WORD would still be about 1 ns at slow (estimated from the same report's stage delays,
 not run), and the detector already takes 2.1 to 2.6 ns to settle within 2 mV (peak_detector_tb,
 make crossings).
-Fix: not made. The constraint stays as the plan states it, so the rows show the miss. Either
-the trial gets more than half a period (for example a trial every two clocks, the strobe a period
-and a half after TC moves: the RTL, the comparator bench's timing and the plan change), or the
-whole and startup benches take TC as late as the gates give it and show that the search still
-finds its code at the slow corners.
+Attempt 1 (whether the analog part tolerates the gates' delay): the tester's six searches
+(tt, ss and ff at 1.2 V and 27 C, all-off and all-on words; benches/trim.sp from the whole runs'
+folders, extracted core) rerun with the trim logic's model giving TC 2.0 ns after TRIM_CLK rises
+(1.8 ns in the d_cosim wrapper, a scratch build, not committed), the slow corner's 1.52 ns with
+the derate and some margin. ff found 24 / 9 as with TC at 0.19 ns; the all-on searches at tt and
+ss found 16 and 24 as before; the all-off searches found 28 at tt (27 before) and 30 at ss (29
+before). So a later TC does change the search: a code whose swing sits a few mV above the trip
+is read as not clearing when the detector has 2 ns less to rise, and the search ends one code
+high. The half-period trial holds the kit's gates to a delay that they can't reach, and the
+search's right answer depends on it.
+Not made: a trial every two clocks (against the specification's five trim-clock cycles), or a
+next trial put on TC as soon as DEC resolves (both candidates ready before the strobe; about 8 ns
+for each trial after the first, within five cycles): a change of the RTL, its bench and the
+plan, not begun. The constraint stays as the plan states it, so the rows show the miss; the
+transistor benches still run the logic's model at about 0.19 ns, not the routed gates' delay.
 
 ## The Verilog-A model's first cut ran 0.55% fast
 Seen: with the tank's L, C and R_p from its AC with EN low (tail off) and the gain cell's DC law,
