@@ -44,53 +44,56 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Figures from single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`, 23 December
-2026) of this design with the drawn core: "extracted" means transistor-level ngspice with the
-core's extraction (Magic, capacitance only, each transistor's fingers joined again:
-layout/merge_fingers.py) and its leads' drawn series resistance (spice/core_leads.spice), the
-other blocks from their xschem schematics; "model" means the stripe-network solve fed by
-admittances read from that same netlist at the corner; "schematic" marks figures from before the
-core was drawn. Corners: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V
--20 C; fast_cold ff 1.32 V -20 C. CI runs `signoff run` on every corner of both configurations; its
-last line is SIGNOFF OPEN while what fails stands in signoff/pending, and only SIGNOFF PASS is
-signed off.
+Figures from the clean-clone CI of 23 December 2026 (`.ci/run`, `signoff run` on every corner:
+"CI") unless a row says otherwise; the benches added after it (pn, agree, logic, flow) from
+single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`). "Extracted" means
+transistor-level ngspice with the drawn core's extraction (Magic, capacitance only, each
+transistor's fingers joined again into one instance: layout/merge_fingers.py) and its leads' drawn
+series resistance (spice/core_leads.spice), the other blocks from their xschem schematics (the
+sign-off's table calls every figure "on the schematic", since those blocks are not drawn); "model"
+means the stripe-network solve fed by admittances read from that same netlist at the corner.
+Corners: typical tt 1.2 V 27 C; slow_hot ss 1.08 V 85 C; slow_cold ss 1.08 V -20 C; fast_cold ff
+1.32 V -20 C. CI's last line for pestrip.toml is SIGNOFF OPEN while what fails stands in
+signoff/pending; core.toml ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | row | requirement | figure (corner) | from | status |
 |---|---|---|---|---|
-| band_low | all-off, highest f over 32 tail codes <= 11.98 GHz | 11.791 GHz (fast_cold) | tank_ac, extracted | met, 1.6% to spare |
-| band_high | all-on, lowest f over 32 tail codes >= 12.15 GHz | 12.265 GHz (slow_hot) | tank_ac, extracted | met, 0.94% to spare |
-| core_band_high (core.toml) | the same in the core's own configuration | 12.265 GHz (slow_hot); 11.970 GHz on Magic's netlist as written, one instance a finger (doc/failures.md) | tank_ac, extracted (fingers joined) | met, 0.94% to spare |
-| mean_step | <= 10 ppm | 6.37 (fast_cold) to 8.05 ppm (typical) | steps, model | met |
-| max_step (stretch) | <= 26 ppm | 32.5 to 43.3 ppm | steps, model | missed (stretch) |
-| swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word; the same with the split-rail switch_bias) | whole, extracted | met, 17 mV to spare |
-| swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word; the same with the split-rail switch_bias); 0.683 V typical | whole, extracted | **missed, pending** |
-| power | <= 26 mW at typical | 25.1 mW (extracted, with switch_bias's split rails; 22.9 mW before them) | whole, extracted | met |
-| function_typ, function | cover margin >= 0 | 517 MHz (typical), 113 MHz (fast_cold) | whole, extracted | met |
-| startup | <= 20 ns at slow | 18.2 ns at slow_hot on the extraction (split-rail switch_bias); 14.3 (slow_cold) / 16.5 ns (slow_hot) on the schematic | startup | met, 1.8 ns to spare |
-| detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic | met |
-| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.1 mV (nominal trip 472.9 mV), with the staircase's earlier 4 mV steps; CI runs 6 mV steps | trip, schematic | met |
-| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted | met |
+| band_low | all-off, highest f over 32 tail codes <= 11.98 GHz | 11.791 GHz (fast_cold) | tank_ac, extracted, CI | met, 1.6% to spare |
+| band_high | all-on, lowest f over 32 tail codes >= 12.15 GHz | 12.265 GHz (slow_hot) | tank_ac, extracted, CI | met, 0.94% to spare |
+| core_band_high (core.toml) | the same in the core's own configuration | 12.265 GHz (slow_hot); 11.970 GHz on Magic's netlist as written, one instance a finger (doc/failures.md) | tank_ac, extracted, CI | met (SIGNOFF PASS core) |
+| mean_step | <= 10 ppm | 6.37 (fast_cold) to 8.05 ppm (typical) | steps, model, CI | met |
+| max_step (stretch) | <= 26 ppm | 32.5 (fast_cold) to 43.3 ppm (typical) | steps, model, CI | missed (stretch) |
+| swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word); 0.462 to 0.504 V elsewhere | whole, extracted, CI | met, 17 mV to spare |
+| swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word); 0.683 V typical, 0.597 slow_hot, 0.558 slow_cold | whole, extracted, CI | **missed, pending** |
+| power | <= 26 mW at typical | 25.1 mW | whole, extracted, CI | met |
+| function_typ, function | cover margin >= 0 | 517 MHz (typical); 113 (fast_cold) to 268 MHz | whole, extracted, CI | met |
+| startup | <= 20 ns at slow | 18.2 ns (slow_hot), 14.8 ns (slow_cold) | startup, extracted, CI | met, 1.8 ns to spare |
+| detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic, CI | met |
+| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.0 mV (trip without mismatch 471.3 mV; 6 mV staircase steps) | trip, schematic, CI | met |
+| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted, single runs | met |
+| phase_noise (stretch) | <= -105 dBc/Hz at 1 MHz | -111.0 dBc/Hz (slow_hot), -111.8 typical, -112.6 fast_cold, -113.7 slow_cold; FoM 183 to 189 dB; noise factor 2.0 to 2.5 at the operating point, at the 0.4 V swing floor, tail code 24 | pn, Leeson estimate from .noise (not a periodic noise analysis), extracted, single runs | met (stretch) |
 | logic_bench | the trim logic's self-checking bench: no miss | 0 misses of 3,993 checks | logic, RTL in Icarus (no corner) | met |
 | logic_reset | no unknown output after EN low and its release | 0 unknown of 816 looks | logic, RTL in Icarus (no corner) | met |
 | slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.42 ns (slow), -0.56 ns (fast): TC 1.52 ns after TRIM_CLK against the plan's 0.3 ns; every other path meets | flow, routed gates | **missed, pending** |
 | route_violations | 0 after detailed routing | 0 | flow, routed gates | met |
-| tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.6% (typical), 6.6% (slow_hot) | tail_supply, extracted | pending |
-| tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.35 ns | tail_step, extracted (typical) and schematic | met |
-| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 0.85 to 1.13 ppm on the schematic; 277.8 ppm at slow_hot on the extraction | solve_check, model vs schematic / extracted | **missed on the extraction, pending** |
-| trip_deviation (own) | each seed within 50 mV of the nominal trip | 27.7 mV (seed 3) | trip, schematic | met |
-| word_phase_kick (own) | <= 20 mrad | 74.9 (fast_cold) to 249.9 mrad (typical); 67 to 225 with VGON from an ideal source: the switch array's own edges | vgon_step, schematic | pending |
-| word_settle (own) | <= 5 ns | 2.78 (fast_cold) to 4.39 ns (slow_hot) on the schematic; 4.00 ns at slow_hot on the extraction (phase kick 148 mrad there) | vgon_step | met |
-| rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model (extracted) | met |
+| tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.25 (fast_cold) to 6.56% (slow_hot) | tail_supply, extracted, CI | **missed, pending** |
+| tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.88 ns (slow_cold) | tail_step, extracted, CI | met |
+| vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic, CI | met |
+| solve_error (own) | solve vs AC <= 20 ppm | 277.8 (slow_hot) to 350.4 ppm (fast_cold); 0.85 to 1.13 ppm on the schematic before the core was drawn | solve_check, model against extracted, CI | **missed, pending** |
+| trip_deviation (own) | each seed within 50 mV of the trip without mismatch | 24.2 mV (seed 21) | trip, schematic, CI | met |
+| word_phase_kick (own) | <= 20 mrad | 86 (fast_cold) to 260 mrad (typical); 67 to 225 with VGON from an ideal source (schematic): the switch array's own edges | vgon_step, extracted, CI | **missed, pending** |
+| word_settle (own) | <= 5 ns | 3.31 (fast_cold) to 4.28 ns (typical) | vgon_step, extracted, CI | met |
+| rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model, CI | met |
 
-More: found codes (all-off search / all-on search, fused the larger) on the extraction: typical
-27, slow corners 29, fast_cold 24 (both searches ran at the all-off word in those runs: see
-doc/failures.md; with the all-on search mended and VREF 0.164 V the all-on searches found 16, 20,
-20 and 9, below the all-off codes). R_p all-off / all-on 112 / 144 ohm (typical), 91 / 114
-(slow_hot), 136 / 186 (fast_cold); bit 13's Coff 463 fF on the extraction (steps, model). The
-drawn core is 80 x 764 um, DRC and LVS clean (doc/layout.md, doc/plots/core_layout.png). The hold
-table (make hold, doc/hold.md), the crossings (doc/crossings.md, schematic), the review table
-(doc/design_review.rst) and the design failures (doc/failures.md) are in doc/.
+More: found codes (all-off search / all-on search; the larger is fused) in CI: typical 27 / 16,
+slow corners 29 / 24, fast_cold 24 / 9 (whole, extracted). R_p all-off / all-on 112 / 144 ohm
+(typical), 91 / 114 (slow_hot), 136 / 186 (fast_cold); bit 13's Coff 463 fF (steps, model). The
+drawn core is 80 x 764 um, DRC and LVS clean (doc/layout.md, doc/plots/core_layout.png). The
+datasheet (doc/datasheet.md) is the user guide: pins, the tester procedure, the ADPLL notes and
+the curves. In doc/ too: the code table (make code-table), the swing against tail code and the
+search against it (make sweep-codes), the hold table (make hold), the crossings (make crossings,
+schematic), the model (doc/model.md), the flow (doc/flow.md), the review table
+(doc/design_review.rst) and the design failures (doc/failures.md).
 
 ## Set-up and use
 
@@ -109,7 +112,10 @@ Icarus bench and reset test, as the sign-off's bench logic runs them), `make blo
 design benches at typical, figures printed), `make fit` (the stripe model's fit, which writes
 spice/stripe_inductor.spice and spice/stripe_params.json), `make plots`, `make crossings`
 (doc/crossings.md), `make hold` (doc/hold.md), `make layout` (the core's GDS and its leads'
-resistances), `make layout-plot` (doc/plots/core_layout.png), `make extracted` (the core's
+resistances), `make layout-plot` (doc/plots/core_layout.png), `make code-table` (every word's
+frequency at each corner from the stripe model: doc/code_table.md), `make sweep-codes` (every tail
+code's swing and the search against it: doc/sweep_codes.md), `make flow` (the trim logic through
+the stock OpenROAD flow: doc/flow.md), `make extracted` (the core's
 extraction with its fingers joined; `make netlists` makes it too), `make model` (the Verilog-A
 model compiled with OpenVAF into build/model/pestrip_osc.osdi; `make netlists` makes it too).
 `.ci/run` installs what CI uses, builds everything from source (the layout and its extraction
@@ -181,25 +187,28 @@ tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on swit
 
 ## Times
 
-Wall times on this machine (8 cores, shared with other work while they were taken; one ngspice
-thread a run). The sign-off of the schematic design before the core was drawn,
-`signoff run signoff/pestrip.toml -j 4` beside three other jobs of two cores each: 4,051 s. Single
-benches on the extracted core, four corners side by side with other runs:
+Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`,
+23 December 2026) took 3,992 s, with the machine loaded 20 to 26 by other work on the same cores
+(the hold sweep, trim experiments, three other workers): core.toml 134 s, pestrip.toml 3,833 s, of
+which the spec group 3,796 s. Each bench's runs in that CI (the spread over its corners or seeds;
+the sum is CPU time on a machine with three runs to a core):
 
-| run | wall time |
-|---|---|
-| whole, one corner (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 8.5 + 8 min (schematic, loaded); 27 min (extracted, load 12) |
-| startup, one corner (the trim, then 25 ns) | about 10 min (schematic) |
-| vgon_step, one corner (stripe solve, then 50 ns of pestrip at 1 ps steps) | about 6 to 7 min (schematic) |
-| trip, one seed (with its run without mismatch beside it; 6 mV steps) | 1.7 min (schematic, load 7) |
-| tank_ac, one corner (66 AC sweeps) | about 1 min |
-| steps, one corner | about 7 s |
-| solve_check, one corner (the switches and the tank, then 16 AC sweeps) | about 40 s |
-| agree, one corner (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients side by side) | about 2 min (extracted, load 8) |
-| tail_step, one corner | 3 min 8 s (extracted, fingers joined; Magic's own netlist: over 6 min) |
-| `make layout` (Magic, batch) | about 10 s |
-| flow (the stock OpenROAD flow to detailed route, then timing at two corners; 2 threads) | 1 min 35 s to 1 min 48 s (load 6 to 21) |
-| `make test` | about 7 s (two short ngspice runs of the Verilog-A model among them) |
+| bench | runs | wall time a run in CI | alone or lightly loaded |
+|---|---|---|---|
+| whole (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 4 | 52 to 60 min | 8.5 + 8 min (load 7) |
+| startup (the trim, then 25 ns) | 2 | 39 to 40 min | about 10 min |
+| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 6.6 to 7.4 min | about 6 min |
+| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.4 to 5.9 min | 1.7 min (load 7) |
+| tank_ac (66 AC sweeps) | 4 | 3.5 to 4.4 min | about 1 min |
+| tail_step | 4 | 3.1 to 3.7 min | 3 min |
+| solve_check (the switches and the tank, then 16 AC sweeps) | 4 | 0.7 to 1.0 min | about 40 s |
+| steps, sb_level, sb_loop, det_loop, tail_supply | 4 each | under 20 s | |
+| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | | not yet in a CI | about 2 min (load 8) |
+| pn (AC, .noise and an operating point at both end words; an rppd's noise) | | not yet in a CI | about 1 min |
+| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | | not yet in a CI | 1 min 35 s to 1 min 48 s (load 6 to 21) |
+| logic (two Icarus benches) | | not yet in a CI | a few seconds |
+| `make layout` (Magic, batch) | | | about 10 s |
+| `make test` | | | about 15 s |
 
-The whole clean-clone CI is over the 30 minutes aimed at (pending ci-time): its figure is in the
-closing record of the run that landed this design.
+CI is over the 30 minutes aimed at (pending ci-time): the trims (two 107 ns transients of the whole
+oscillator in each of the six whole and startup runs) and the 40 trip seeds carry it.
