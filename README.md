@@ -147,7 +147,8 @@ in signoff/ (pestrip.toml, core.toml).
   (stripes), the block characterisation for it (characterise), the command benches (steps_bench,
   whole_bench, startup_bench, with the tester's trim in trimmed; logic_bench, which runs the two
   Icarus benches and reads their summary lines), the Verilog-A model's parameters from block
-  runs (osc_params) and its bench against the transistors (agree_bench).
+  runs (osc_params) and its bench against the transistors (agree_bench), the phase-noise
+  estimate (pn_bench), and the make targets' sweeps (hold, crossings, code_table, sweep_codes).
 - `model/`: pestrip_osc.va, the oscillator's Verilog-A model (a tank with the gain cell's
   limiting negative conductance, ddt only; doc/model.md), and the stripe fit's scripts.
 - `benches/`: plain decks (tank_ac, trip, tail step in blocks/) and the decks of the command
@@ -158,8 +159,11 @@ in signoff/ (pestrip.toml, core.toml).
   pestrip.toml (cells, benches, the project's own rows, the planted faults: two in circuits and
   one in the trim logic, each a patch in tests/faults/), core.toml (the drawn core: DRC, LVS,
   core_band_high, its planted layout fault), pending.
-- `doc/`: review.md (the design review's findings and where each is shown), failures.md (each
-  design failure, its cause and fix), plots/.
+- `flow/`: the trim logic's stock OpenROAD flow (config.mk, trim_sar.sdc, run.sh, sta.tcl).
+- `doc/`: datasheet.md (the user guide), design_review.rst and review.md (the design review's
+  findings, each with its test or run), failures.md (each design failure, its cause and fix), the
+  recorded sweeps (code_table, sweep_codes, hold, crossings), model.md, flow.md, layout.md, plots/.
+  DEVELOPERS.md (in the root) holds the house style.
 
 ### Bench conventions
 IBIAS from the bench is proportional to absolute temperature (100 uA at 27 C). TRIM_CLK, EN,
