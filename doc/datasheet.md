@@ -134,7 +134,7 @@ larger code, and which end that is changes with process.
    settle from IBIAS, and the oscillator starts within 20 ns at any corner.
 3. Raise TRIM_REQ and hold it high. It is synchronised by two TRIM_CLK edges; the search then
    tries bits 4 to 0, one per cycle. DONE rises on the 8th rising TRIM_CLK edge after TRIM_REQ
-   (76 to 80 ns). Read FOUND while DONE is high. This is FOUND_off.
+   (70 to 80 ns later, with TRIM_REQ's phase). Read FOUND while DONE is high. This is FOUND_off.
 4. Lower TRIM_REQ (DONE falls within three edges; TC returns to TRIM_WORD). Apply the all-on word
    (W = 16383) and repeat step 3 after 28 ns: FOUND_on.
 5. Fuse max(FOUND_off, FOUND_on). Reject the part if either FOUND is 31 (no code cleared the
@@ -142,8 +142,14 @@ larger code, and which end that is changes with process.
    swing is not known to be inside the window).
 6. With the fused code on TRIM_WORD, TRIM_REQ low, the part needs no clock: stop TRIM_CLK.
 
-Both searches take about 110 ns each, 250 ns with the waits. In the benches the found codes run
+Each search takes about 110 ns with its wait, both about 220 ns. In the benches the found codes run
 from 24 (fast_cold's process) to 29 (the slow process) (whole, extracted).
+
+Known limit of the search: each trial gets half a TRIM_CLK period between TC moving and the
+comparator's strobe. The routed trim logic puts TC out 0.66 (fast) to 1.52 ns (slow) after the
+clock edge (flow), where the transistor benches model 0.19 ns; with TC 2.0 ns late the all-off
+search found one code higher at tt and ss (27 to 28, 29 to 30; extracted, the tester's
+conditions), so a part may fuse one code (about 2% of swing) above the smallest that clears.
 
 A running TRIM_CLK pulls the frequency by 100 to 200 ppm for about 2 ns at each edge (typical,
 schematic), through the comparator's strobe and reset on the tank: stop it after the trim.
