@@ -29,7 +29,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
        4.8 ns after its strobe, the falling edge): every trial strobed steady and right, 0 misses of
        3,993 checks (`signoff sim` logic, RTL in Icarus); the same bench with the search clocked on
        the falling edge, sampling DEC at the strobe, gave 618 misses (a scratch copy, not a
-       planted fault). The per-code sweep is pending (sweep-per-code)
+       planted fault). The per-code sweep (make sweep-codes, extracted, tester's conditions): FOUND equals the smallest code whose DEC is 1 at tt all-off, ss all-off and ss all-on, and is one code high at tt all-on (16 against 15; pending search-smallest)
    * - DR2
      - the fixed trim word is not the lower-swing end everywhere
      - high
@@ -79,8 +79,9 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - one fused code across temperature
      - high
      - PTAT IBIAS; switch Ron held to a metal law by switch_bias
-     - whole and startup trim at 1.2 V, 27 C and run the corner; the hold sweep (make hold) is not
-       run yet (pending hold-k)
+     - whole and startup trim at 1.2 V, 27 C and run the corner; make hold (extracted, tt, ss and
+       ff, four supply-temperature ends): k 0.859 to 1.103 against the plan's 0.95 to 1.05
+       (pending hold-k; doc/hold.md)
    * - DR11
      - the tail range and the search's end codes
      - medium

@@ -117,7 +117,10 @@ comparator, `python3 model/plot_datasheet.py trip`):
 ![trip histogram](plots/trip_hist.png)
 
 The fused code's hold over supply and temperature: k, each word's swing there over its swing at
-the trim conditions (`make hold`, extracted, `python3 model/plot_datasheet.py hold`):
+the trim conditions (`make hold`, extracted, `python3 model/plot_datasheet.py hold`): k runs
+0.86 to 1.10 over tt, ss and ff at 1.08 and 1.32 V, -20 and 85 C (doc/hold.md). The search's
+code against the per-code decisions is in doc/sweep_codes.md: it is the smallest clearing code in
+three of four cases and one code high in the fourth (tt, all-on).
 
 ![hold k](plots/hold_k.png)
 
