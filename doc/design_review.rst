@@ -175,6 +175,6 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - no wall-clock limits; parallel searches; detector bias without EN; the trip's run without
        mismatch starts near its trip and its staircase takes 6 mV steps; the extracted core's
        fingers joined for simulation, in core.toml too
-     - CI on a clean clone passed with the machine loaded 20 to 26 by other work: SIGNOFF PASS
-       core, SIGNOFF OPEN pestrip, 3,992 s (whole 52 to 60 min a corner under that load), not the
-       30 minutes aimed at (pending ci-time)
+     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,728 s with nothing
+       else running (3,992 s with the machine loaded 20 to 26 by other work), not the 30 minutes
+       aimed at (pending ci-time)

@@ -44,9 +44,10 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Figures from the clean-clone CI of 23 December 2026 (`.ci/run`, `signoff run` on every corner:
-"CI") unless a row says otherwise; the benches added after it (pn, agree, logic, flow) from
-single-bench runs (`signoff sim signoff/pestrip.toml BENCH --corner C`). "Extracted" means
+Figures from the clean-clone CI of 23-24 December 2026 (`.ci/run`, `signoff run` on every corner:
+"CI") unless a row says otherwise (the same figures in the two CI runs of that day for the rows
+that both ran); the agree and pn figures of the single runs (`signoff sim signoff/pestrip.toml
+BENCH --corner C`) were the same in the last CI. "Extracted" means
 transistor-level ngspice with the drawn core's extraction (Magic, capacitance only, each
 transistor's fingers joined again into one instance: layout/merge_fingers.py) and its leads' drawn
 series resistance (spice/core_leads.spice), the other blocks from their xschem schematics (the
@@ -192,27 +193,26 @@ tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on swit
 ## Times
 
 Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`,
-23 December 2026) took 3,992 s, with the machine loaded 20 to 26 by other work on the same cores
-(the hold sweep, trim experiments, three other workers): core.toml 134 s, pestrip.toml 3,833 s, of
-which the spec group 3,796 s. Each bench's runs in that CI (the spread over its corners or seeds;
-the sum is CPU time on a machine with three runs to a core):
+23-24 December 2026, nothing else running; CI itself puts up to two ngspice runs on a core, since
+each whole and startup run searches at both words side by side) took 2,728 s: core.toml 111 s,
+pestrip.toml 2,590 s. An earlier clean-clone CI with the machine loaded 20 to 26 by other work took
+3,992 s. Each bench's runs in the last CI (the spread over its corners or seeds):
 
-| bench | runs | wall time a run in CI | alone or lightly loaded |
-|---|---|---|---|
-| whole (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 4 | 52 to 60 min | 8.5 + 8 min (load 7) |
-| startup (the trim, then 25 ns) | 2 | 39 to 40 min | about 10 min |
-| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 6.6 to 7.4 min | about 6 min |
-| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.4 to 5.9 min | 1.7 min (load 7) |
-| tank_ac (66 AC sweeps) | 4 | 3.5 to 4.4 min | about 1 min |
-| tail_step | 4 | 3.1 to 3.7 min | 3 min |
-| solve_check (the switches and the tank, then 16 AC sweeps) | 4 | 0.7 to 1.0 min | about 40 s |
-| steps, sb_level, sb_loop, det_loop, tail_supply | 4 each | under 20 s | |
-| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | | not yet in a CI | about 2 min (load 8) |
-| pn (AC, .noise and an operating point at both end words; an rppd's noise) | | not yet in a CI | about 1 min |
-| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | | not yet in a CI | 1 min 35 s to 1 min 48 s (load 6 to 21) |
-| logic (two Icarus benches) | | not yet in a CI | a few seconds |
-| `make layout` (Magic, batch) | | | about 10 s |
-| `make test` | | | about 15 s |
+| bench | runs | wall time a run in CI |
+|---|---|---|
+| whole (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 4 | 29 to 38 min |
+| startup (the trim, then 25 ns) | 2 | 21.5 min |
+| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 5.9 to 6.8 min |
+| tail_step | 4 | 2.7 to 3.3 min |
+| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | 4 | 2.3 to 2.7 min |
+| tank_ac (66 AC sweeps) | 4 | 1.7 to 2.5 min |
+| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | 1 | 2.1 min |
+| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.0 to 3.4 min |
+| solve_check (the switches and the tank, then 16 AC sweeps) | 4 | 0.7 to 0.8 min |
+| pn, steps, sb_level, sb_loop, det_loop, tail_supply, logic | 4 each (logic 1) | under 15 s |
+
+Outside CI: `make layout` about 10 s; `make test` about 15 s; `make hold` 3,255 s and `make
+sweep-codes` 3,484 s, side by side on 7 cores.
 
 CI is over the 30 minutes aimed at (pending ci-time): the trims (two 107 ns transients of the whole
 oscillator in each of the six whole and startup runs) and the 40 trip seeds carry it.
