@@ -29,15 +29,17 @@ trip bench: the differential tank swing at which the comparator first says the s
 * (Strobe 0, at the 5% higher start, is not judged.)
 * trip_settle_ns: after the 5% down-step at 10 ns, the time until DET - REF_DET stays within 0.7 mV
 * (2 mV of differential swing through the detector's gain of about 0.33) of its value at the strobe.
-* Window: from alo = 2.52 VREF (0.426 V at VREF = 0.169 V) up 18 steps of 6 mV: the staircase level
+* Window: from alo = 2.62 VREF (0.443 V at VREF = 0.169 V) up 18 steps of 6 mV: the staircase level
 * where the run without mismatch trips at slow_cold (about 0.486 V; the measured swing there is 0.473
-* V) less 60 mV, more than 4 sigma of the 40 seeds (12.1 mV), on the low side; that level plus 48 mV
-* on the high side.  The trip scales with VREF (the detector's ratios), so the window does.  Transient
+* V) less 43 mV, 3.6 sigma of the 40 seeds (12.0 mV; their largest deviation from the run without
+* mismatch is 24.2 mV), on the low side; that level plus 65 mV on the high side.  A sample that
+* trips under the bottom fails the run, as above; it is not clipped.
+* The trip scales with VREF (the detector's ratios), so the window does.  Transient
 * steps of 6 ps (14 per period): the detector's hold node moves less than 0.1 mV against 1 ps steps; a
-* run takes about 1.5 minutes of CPU, as it stops once the trip is found.
+* run takes about 1.1 minutes of CPU, as it stops once the trip is found.
 
 .param vref = 0.169
-.param alo = {2.52*vref}
+.param alo = {2.62*vref}
 .param astep = 0.006
 .param nstep = 19
 .param a0 = {1.05*alo}

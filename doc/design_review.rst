@@ -164,11 +164,12 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - the stripe solve is not fed from the tank it models
      - high
      - switches read inside core, both sides' currents; switches and tank at three frequencies
-       and at the tank's DC level (the tail current's drop in the fixed stripes)
-     - solve_check: 0.85 to 1.13 ppm against the 20 ppm row over the four corners (model against
-       schematic, single-bench runs; 28.2 ppm at slow_hot with the switches read at VDD); on the
-       extracted core 277.8 ppm at slow_hot (pending solve_error: the coupling between the tank's
-       and the switches' leads is not in either part of the characterisation)
+       and at the tank's DC level (the tail current's drop in the fixed stripes); on the drawn
+       core, the tank as a 2 x 2 block and the breaks as a 28-node matrix in a nodal solve
+     - solve_check: 1.55 (fast_cold) to 1.84 ppm (slow_cold) against the 20 ppm row on the
+       extracted core (signoff sim, each corner alone), with the tank's P-N block and the breaks'
+       own matrix in a nodal solve; 277.8 to 350.4 ppm with a series admittance per switch and the
+       tank read at P alone (doc/failures.md); 0.85 to 1.13 ppm on the schematic
    * - R3.9
      - CI's verdict depends on the machine's load
      - high

@@ -24,14 +24,14 @@ sys.path.insert(0, str(ROOT))
 from pestrip import characterise  # noqa: E402
 from pestrip.ngspice import Corner, local_netlists  # noqa: E402
 from pestrip.steps_bench import BAND, load_model  # noqa: E402
-from pestrip.stripes import N_BITS, Network  # noqa: E402
+from pestrip.stripes import N_BITS  # noqa: E402
 
 
 def main():
     cells = local_netlists()
     corner = Corner.typical(ROOT / "build/plot", cells)
     model = load_model()
-    net = Network(model, *characterise.admittances(corner, model), temp_c=corner.temp)
+    net = characterise.network(corner, model)
     f, rp = net.resonance(np.arange(1 << N_BITS))
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     bins = np.linspace(f.min(), f.max(), 81) / 1e9

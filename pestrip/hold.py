@@ -26,7 +26,7 @@ import numpy as np
 from . import characterise
 from .ngspice import _VALUE, ROOT, Corner, deck_body, local_netlists, run
 from .steps_bench import load_model, rp_extreme_words
-from .stripes import N_BITS, Network
+from .stripes import N_BITS
 from .trimmed import TESTER_TEMP, TESTER_VDD, decode, fused, run_side_by_side, trim_body
 from .wave import peak_swing, read_wrdata
 
@@ -84,8 +84,7 @@ def process_run(process: str, pool: ThreadPoolExecutor) -> dict:
     code = fused(found)
     words, extreme = [0, (1 << N_BITS) - 1], {}
     for name, corner in corners.items():
-        model = load_model()
-        net = Network(model, *characterise.admittances(corner, model), temp_c=corner.temp)
+        net = characterise.network(corner, load_model())
         f, rp = net.resonance(np.arange(1 << N_BITS))
         extreme[name] = rp_extreme_words(f, rp)
         words += [w for w in extreme[name] if w not in words]
@@ -122,8 +121,7 @@ def process_from_files(process: str) -> dict:
         v_dc = _logged(folder / "tank.log").get("v_dc")
         if v_dc is None:
             raise RuntimeError(f"{folder}/tank.log holds no v_dc")
-        net = Network(load_model(), characterise.switches_from(folder),
-                      characterise.tank_from(folder, v_dc, vdd), temp_c=temp)
+        net = characterise.network_from(folder, load_model(), v_dc, vdd, temp)
         f, rp = net.resonance(np.arange(1 << N_BITS))
         extreme[name] = rp_extreme_words(f, rp)
         words += [w for w in extreme[name] if w not in words]

@@ -1,12 +1,13 @@
 """The bench solve_check: the stripe solve against ngspice AC of the same tank.
 
-At this corner the network solve (pestrip.stripes, fed by the switch and tank admittances that
+At this corner the network solve (pestrip.stripes, fed by the tank, break and switch admittances that
 pestrip.characterise reads from core at the corner) gives the resonance of 16 fixed words spread
 over the range; ngspice then sweeps the very tank that the solve models, core and the stripe model
 with their neighbours as pestrip has them (EN high, tail code 16, as the solve's capacitance is
 read), driven by a current across P-N, at each of those words.  Both take resonance where the
 tank's susceptance Im(1/Z) rises through zero (linear near resonance, where Z itself is not).  Prints
-  solve_err_max_ppm   the largest |f_solve / f_ac - 1| of the 16 words, ppm (model against schematic)
+  solve_err_max_ppm   the largest |f_solve / f_ac - 1| of the 16 words, ppm (model against the
+                      same netlist: the extracted core in the sign-off)
   solve_err_rms_ppm   their RMS
   tank_dc_drop_mv     how far below VDD the solve's admittances were read (the tank's DC level)
 and each word's two frequencies and its error.

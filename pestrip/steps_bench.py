@@ -53,11 +53,9 @@ def switch_q(net: Network, f_all_off: float, f_all_on: float) -> np.ndarray:
 
 def solve(corner: Corner):
     """Every word's resonance and R_p at the corner: (network, switches, tank, f, R_p)."""
-    model = load_model()
-    switches, tank = characterise.admittances(corner, model)
-    net = Network(model, switches, tank, temp_c=corner.temp)
+    net = characterise.network(corner, load_model())
     f, rp = net.resonance(np.arange(1 << N_BITS))
-    return net, switches, tank, f, rp
+    return net, net.switches, net.tank, f, rp
 
 
 def rp_extreme_words(f: np.ndarray, rp: np.ndarray) -> tuple[int, int]:

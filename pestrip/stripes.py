@@ -33,6 +33,15 @@ capacitance across the break), every stripe sees the tank voltage V:
 
 The tank adds the admittance of everything else on P-N, Y_C = G_C + j w C_T.  A word resonates
 where Im(Y_L + Y_C) = 0, and its parallel loss resistance there is R_p = 1 / Re(Y_L + Y_C).
+
+That loop form holds a switch only as a series element.  The drawn core also has capacitance
+from each break to ground and to other bits' breaks, and P and N are not quite alike; the nodal
+form (Network with BreakPorts) solves for the voltages of P, N and the 28 breaks instead: each
+stripe is two halves, P side and N side, meeting at its centre (the centre tap, AC ground, for
+the fixed pair; its break for the others), with branch impedance R/2 + j w M_h, M_h = M (x)
+[[h, c h], [c h, h]] as the SPICE form below has it; the breaks carry the core's 28 x 28 matrix of
+the word (each bit's 2 x 2 block on or off), P and N the tank's 2 x 2 block.  A unit current in at
+P and out at N gives Z; the word resonates where Im(1 / Z) = 0, with R_p = 1 / Re(1 / Z).
 """
 from __future__ import annotations
 
@@ -205,8 +214,16 @@ class Tank:
     g_points: tuple = ()
     c_points: tuple = ()
     v_dc: float | None = None   # V: the DC level of P and N where c was read (None: not given)
+    # [[Y_PP, Y_PN], [Y_NP, Y_NN]] at each of f_points (points, 2, 2), where P and N were driven
+    # one at a time (None: only the differential g and c); the nodal solve takes it
+    y_points: np.ndarray | None = None
 
     def __post_init__(self):
+        if self.y_points is not None:
+            self.y_points = np.asarray(self.y_points, dtype=complex)
+            if self.y_points.shape != (len(self.f_points), 2, 2) or \
+                    not np.all(np.isfinite(self.y_points)):
+                raise ValueError("tank: the P-N block needs a finite 2 x 2 matrix at each point")
         n = len(self.f_points)
         if n and (n < 3 or len(self.g_points) != n or len(self.c_points) != n):
             raise ValueError("tank: need at least three frequencies, each with g and c")
@@ -226,6 +243,59 @@ class Tank:
         c = np.polyval(np.polyfit(x, np.asarray(self.c_points, float), 2), f)
         return g + 1j * w * c
 
+    def block(self, w) -> np.ndarray:
+        """The 2 x 2 P-N block at each angular frequency in w: shape (len(w), 2, 2)."""
+        if self.y_points is None:
+            raise ValueError("tank: no P-N block was read")
+        w = np.atleast_1d(np.asarray(w, dtype=float))
+        x = np.asarray(self.f_points, float) / 1e9
+        coeff = np.polyfit(x, self.y_points.reshape(len(x), 4), 2)     # (3, 4)
+        f = (w / (2 * np.pi) / 1e9)[:, None]
+        return ((coeff[0] * f + coeff[1]) * f + coeff[2]).reshape(len(w), 2, 2)
+
+
+@dataclass
+class BreakPorts:
+    """The switches' breaks as the stripes meet them (from ngspice, the drawn core's extraction).
+
+    y_off, y_on: the admittance matrix of the 28 break nodes (a0..a13, then b0..b13) to AC ground
+    with P and N held, all switches off and all on, shape (points, 28, 28), at f_points (at least
+    three; a parabola between).  A word's matrix is y_off with, for each bit that is on, its own
+    2 x 2 block (a_b, b_b) moved to y_on's: a switch's state changes its device, and the
+    capacitance between different bits' breaks (the drawn leads') stays.
+    """
+
+    f_points: tuple
+    y_off: np.ndarray
+    y_on: np.ndarray
+
+    def __post_init__(self):
+        n = len(self.f_points)
+        shape = (n, 2 * N_BITS, 2 * N_BITS)
+        self.y_off = np.asarray(self.y_off, dtype=complex)
+        self.y_on = np.asarray(self.y_on, dtype=complex)
+        if n < 3 or self.y_off.shape != shape or self.y_on.shape != shape:
+            raise ValueError(f"break ports: need at least three frequencies of {shape[1:]} matrices")
+        if not (np.all(np.isfinite(self.y_off)) and np.all(np.isfinite(self.y_on))):
+            raise ValueError("break ports: a value is not finite")
+        x = np.asarray(self.f_points, dtype=float) / 1e9
+        flat = lambda y: y.reshape(n, -1)
+        self._c_off = np.polyfit(x, flat(self.y_off), 2).reshape(3, *shape[1:])
+        delta = np.zeros_like(self.y_on)
+        for b in range(N_BITS):
+            ia = np.array([b, N_BITS + b])
+            delta[:, ia[:, None], ia[None, :]] = (self.y_on - self.y_off)[:, ia[:, None], ia[None, :]]
+        self._c_delta = np.polyfit(x, flat(delta), 2).reshape(3, *shape[1:])
+
+    def matrix(self, words, w) -> np.ndarray:
+        """Each word's break matrix at its angular frequency: shape (len(words), 28, 28)."""
+        on = word_bits(words).astype(bool)
+        f = (np.asarray(w, dtype=float) / (2 * np.pi) / 1e9)[:, None, None]
+        y = (self._c_off[0] * f + self._c_off[1]) * f + self._c_off[2]
+        d = (self._c_delta[0] * f + self._c_delta[1]) * f + self._c_delta[2]
+        keep = np.concatenate([on, on], axis=1)                    # (n, 28): node's bit is on
+        return y + d * (keep[:, :, None] & keep[:, None, :])
+
 
 def word_bits(words) -> np.ndarray:
     words = np.atleast_1d(np.asarray(words))
@@ -240,17 +310,37 @@ class Network:
     switches: Switches
     tank: Tank
     temp_c: float = 27.0
+    breaks: BreakPorts | None = None
     _m: np.ndarray = field(init=False, repr=False)
 
     def __post_init__(self):
         check_matrix(self.model.matrix())
         self._m = self.model.matrix()
         self._r = self.model.resistance(self.temp_c)
+        # The stripes' halves (P side, N side, meeting at the centre tap or a break), as the SPICE
+        # form has them: inductance M (x) [[h, c h], [c h, h]], resistance half a stripe's each;
+        # branch 2i is stripe i's P half (P to its middle), 2i + 1 its N half (middle to N).
+        h = 1.0 / (2.0 * (1.0 + K_HALVES))
+        self._mh = np.kron(self._m, np.array([[h, K_HALVES * h], [K_HALVES * h, h]]))
+        self._rh = np.repeat(self._r / 2.0, 2)
+        # Incidence of the halves on the nodes P, N, a0..a13, b0..b13 (the centre tap is ground).
+        inc = np.zeros((2 + 2 * N_BITS, 2 * N_STRIPES))
+        for i in range(N_STRIPES):
+            inc[0, 2 * i] = 1.0
+            inc[1, 2 * i + 1] = -1.0
+            if i >= N_FIXED:
+                inc[2 + i - N_FIXED, 2 * i] = -1.0
+                inc[2 + N_BITS + i - N_FIXED, 2 * i + 1] = 1.0
+        self._inc = inc
 
     def admittance(self, words, w) -> np.ndarray:
-        """Tank admittance Y_L + Y_C of each word at angular frequency w (scalar or per word)."""
+        """Tank admittance across P-N of each word at angular frequency w (scalar or per word):
+        Y_L + Y_C with a series admittance per switch, or, given the break ports, the nodal
+        solve of the stripes' halves, the breaks' matrix and the tank (nodal_admittance)."""
         words = np.atleast_1d(np.asarray(words))
         w = np.broadcast_to(np.asarray(w, dtype=float), words.shape)
+        if self.breaks is not None:
+            return self.nodal_admittance(words, w)
         bits = word_bits(words).astype(bool)
         y_on, y_off = self.switches.admittance(w)
         zsw = 1.0 / np.where(bits, y_on, y_off)
@@ -262,6 +352,26 @@ class Network:
         ones = np.ones((len(words), N_STRIPES, 1), dtype=complex)
         y_l = np.linalg.solve(z, ones)[:, :, 0].sum(axis=1)
         return y_l + self.tank.admittance(w)
+
+    def nodal_admittance(self, words, w, chunk: int = 2048) -> np.ndarray:
+        """1 / Z across P-N: the 32 halves (branch impedance R_h + jw M_h) between P, N and the
+        28 breaks, the breaks' matrix of each word and the tank's 2 x 2 block at P and N; a unit
+        current in at P and out at N, as the AC bench drives the same tank."""
+        out = np.empty(len(words), dtype=complex)
+        inc = self._inc
+        n_nodes = inc.shape[0]
+        for lo in range(0, len(words), chunk):
+            wd, ww = words[lo:lo + chunk], w[lo:lo + chunk]
+            zh = 1j * ww[:, None, None] * self._mh[None] + np.diag(self._rh)[None]
+            y = inc[None] @ np.linalg.solve(zh, np.broadcast_to(inc.T, (len(wd), *inc.T.shape)))
+            y = y.astype(complex)
+            y[:, 2:, 2:] += self.breaks.matrix(wd, ww)
+            y[:, :2, :2] += self.tank.block(ww)
+            j = np.zeros((len(wd), n_nodes, 1), dtype=complex)
+            j[:, 0, 0], j[:, 1, 0] = 1.0, -1.0
+            v = np.linalg.solve(y, j)[:, :, 0]
+            out[lo:lo + chunk] = 1.0 / (v[:, 0] - v[:, 1])
+        return out
 
     def resonance(self, words, f_guess=12e9, iterations=30, tol=1e-12):
         """Resonant frequency (Hz) and R_p (ohm) of each word, by Newton's method on Im(Y)."""

@@ -8,9 +8,9 @@ trip_swing_mv, trip_step_k and trip_settle_ns as the deck does, and
   trip_dev_mv      |trip_swing_mv - trip_nominal_mv|, the deviation that the specification's
                    50 mV bounds in every one of the 40 samples
 Outside a sample (no mismatch section in the header) it runs the deck once and prints no
-deviation.  The run without mismatch starts its staircase at NOMINAL_ALO (2.73 VREF, 0.462 V at
-VREF = 0.169 V), 24 mV (four 6 mV steps) under the staircase level where it trips at slow_cold
-(about 0.486 V), not at the deck's 2.52 VREF: it needs no room for the samples' spread, and stops
+deviation.  The run without mismatch starts its staircase at NOMINAL_ALO (2.80 VREF, 0.473 V at
+VREF = 0.169 V), 13 mV (two 6 mV steps) under the staircase level where it trips at slow_cold
+(about 0.486 V), not at the deck's 2.62 VREF: it needs no room for the samples' spread, and stops
 at the trip about six steps sooner.  A trip at or under that bottom fails the deck's own check (DEC high at
 the first judged step).
 """
@@ -21,7 +21,7 @@ import sys
 
 from .ngspice import ROOT, Corner, deck_body, run, run_side_by_side
 
-NOMINAL_ALO = "{2.73*vref}"  # the run without mismatch starts its staircase here
+NOMINAL_ALO = "{2.80*vref}"  # the run without mismatch starts its staircase here
 _ALO = re.compile(r"^\.param alo = .+$", re.M)
 _MISMATCH = re.compile(r"^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
 

@@ -1,5 +1,5 @@
-"""Reading the switch and tank decks' files (pestrip.characterise), on files that ngspice wrote in
-a solve_check run at slow_hot (tests/cases/characterise_slow_hot, see tests/cases/README.md)."""
+"""Reading the switch and tank decks' files (pestrip.characterise), on files that ngspice wrote at
+slow_hot (tests/cases/characterise_slow_hot, see tests/cases/README.md)."""
 import shutil
 from pathlib import Path
 
@@ -11,7 +11,7 @@ from pestrip.stripes import N_BITS
 
 CASE = Path(__file__).parent / "cases/characterise_slow_hot"
 VDD = 1.08
-V_DC = 1.079232450852   # printed by the same run's tank deck
+V_DC = 1.079224751052   # printed by the tank deck that wrote the tank files
 
 
 def raw(name):
@@ -39,14 +39,28 @@ def test_switches_at_each_point_are_the_files_values():
     assert s.c_off[13] == pytest.approx(3.2084e-13, rel=1e-4)
 
 
-def test_tank_reads_c_running_and_g_idle():
+def test_tank_block_is_c_running_and_g_idle_and_its_differential_mode():
     t = tank_from(CASE, V_DC, VDD)
-    run, idle = raw("tank_run.txt"), raw("tank_idle.txt")
+    cols = {}
+    for state in ("run", "idle"):
+        p, n = raw(f"tank_{state}_p.txt"), raw(f"tank_{state}_n.txt")
+        # columns: f, re ypp, im ypp, f, re ynp, im ynp (P driven); the same for ypn, ynn
+        cols[state] = [np.array([[complex(p[k][1], p[k][2]), complex(n[k][1], n[k][2])],
+                                 [complex(p[k][4], p[k][5]), complex(n[k][4], n[k][5])]])
+                       for k in range(len(F_POINTS))]
     for k, f in enumerate(F_POINTS):
-        assert t.c_points[k] == pytest.approx(run[k][2] / (2 * np.pi * f), rel=1e-12)
-        assert t.g_points[k] == pytest.approx(idle[k][1], rel=1e-12)
+        w = 2 * np.pi * f
+        want = cols["idle"][k].real + 1j * cols["run"][k].imag
+        assert np.allclose(t.y_points[k], want, rtol=1e-12, atol=0)
+        y = want[0, 0] - want[0, 1] - want[1, 0] + want[1, 1]
+        assert t.c_points[k] == pytest.approx(y.imag / 4 / w, rel=1e-12)
+        assert t.g_points[k] == pytest.approx(y.real / 4, rel=1e-12)
+        assert np.allclose(t.block(np.array([w]))[0], want, rtol=1e-9)
     assert t.c == t.c_points[1] and t.g == t.g_points[1]
     assert t.v_dc == V_DC
+    # the file's own values at 12 GHz (tests/cases/README.md): running Y_PP and Y_NP susceptance
+    assert cols["run"][1][0, 0].imag == pytest.approx(0.1139635245763, rel=1e-12)
+    assert cols["run"][1][1, 0].imag == pytest.approx(-0.09304580630976, rel=1e-12)
 
 
 @pytest.mark.parametrize("v_dc", [VDD, VDD + 1e-3, 0.9 * VDD, float("nan")])
@@ -58,10 +72,12 @@ def test_tank_level_not_just_below_vdd_fails(v_dc):
 def test_missing_or_wrong_frequency_files_fail(tmp_path):
     with pytest.raises(RuntimeError):
         switches_from(tmp_path)
-    for name in ("switches_on.txt", "switches_off.txt", "tank_run.txt", "tank_idle.txt"):
+    for name in ("switches_on.txt", "switches_off.txt", "tank_run_p.txt", "tank_run_n.txt",
+                 "tank_idle_p.txt", "tank_idle_n.txt"):
         shutil.copy(CASE / name, tmp_path / name)
-    text = (tmp_path / "tank_run.txt").read_text().replace("1.300000000000e+10", "1.350000000000e+10")
-    (tmp_path / "tank_run.txt").write_text(text)
+    tank_from(tmp_path, V_DC, VDD)
+    text = (tmp_path / "tank_run_n.txt").read_text().replace("1.300000000000e+10", "1.350000000000e+10")
+    (tmp_path / "tank_run_n.txt").write_text(text)
     with pytest.raises(RuntimeError):
         tank_from(tmp_path, V_DC, VDD)
     (tmp_path / "switches_off.txt").write_text("")

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from pestrip.stripes import (N_BITS, Network, StripeModel, Switches, Tank, check_matrix,
+from pestrip.stripes import (N_BITS, BreakPorts, Network, StripeModel, Switches, Tank, check_matrix,
                              spice_text, word_bits)
 
 L_M, L_F = 130e-12, 15e-12
@@ -193,3 +193,76 @@ def test_tap_resistance_is_the_fixed_halves_in_parallel():
     r_fixed = 2 * np.pi * 12e9 * (L_M + L_F) / 12.0          # each fixed stripe at 27 C
     assert model.r_tap(27.0) == pytest.approx(r_fixed / 4, rel=1e-12)
     assert model.r_tap(85.0) == pytest.approx(r_fixed / 4 * (1 + 3800e-6 * 58), rel=1e-12)
+
+
+# --- The nodal solve (break ports and the tank's P-N block) ----------------------------------
+
+F3 = (11e9, 12e9, 13e9)
+
+
+def _series_breaks(g_on, c_on, g_off, c_off):
+    """Break ports that hold nothing but each switch as an element between its a and b."""
+    mats = {}
+    for state, g, c in (("on", g_on, c_on), ("off", g_off, c_off)):
+        y = np.zeros((3, 2 * N_BITS, 2 * N_BITS), dtype=complex)
+        for k, f in enumerate(F3):
+            for b in range(N_BITS):
+                e = g + 2j * np.pi * f * c
+                ia = [b, N_BITS + b]
+                y[k][np.ix_(ia, ia)] += np.array([[e, -e], [-e, e]])
+        mats[state] = y
+    return BreakPorts(F3, mats["off"], mats["on"])
+
+
+def _element_tank(g, c):
+    """A tank that is one element between P and N, with its 2 x 2 block."""
+    y = np.array([(g + 2j * np.pi * f * c) * np.array([[1, -1], [-1, 1]]) for f in F3])
+    return Tank(g=g, c=c, f_points=F3, g_points=(g,) * 3, c_points=(c,) * 3, y_points=y)
+
+
+def test_nodal_solve_of_series_switches_is_the_loop_solve():
+    model = StripeModel(l_main=L_M, l_fixed=L_F, delta=DELTA, l_own=L_OWN, q_stripe=12.0)
+    sw = dict(g_on=2e-2, c_on=5e-15, g_off=1e-6, c_off=40e-15)
+    switches = Switches(**{k: np.full(N_BITS, v) for k, v in sw.items()})
+    tank = _element_tank(1e-4, 1.3e-12)
+    words = np.array([0, 1, 0x1555, 0x2AAA, 1 << 13, (1 << N_BITS) - 1])
+    f_loop, rp_loop = Network(model, switches, tank).resonance(words)
+    f_node, rp_node = Network(model, switches, tank, breaks=_series_breaks(**sw)).resonance(words)
+    assert np.allclose(f_node, f_loop, rtol=1e-9)
+    assert np.allclose(rp_node, rp_loop, rtol=1e-6)
+
+
+def test_a_word_keeps_the_cross_terms_and_takes_its_on_bits_blocks():
+    rng = np.random.default_rng(7)
+    n = 2 * N_BITS
+    y_off = rng.normal(size=(3, n, n)) + 1j * rng.normal(size=(3, n, n))
+    y_on = rng.normal(size=(3, n, n)) + 1j * rng.normal(size=(3, n, n))
+    ports = BreakPorts(F3, y_off, y_on)
+    word = 0b101                                   # bits 0 and 2 on
+    y = ports.matrix(np.array([word]), np.array([2 * np.pi * F3[1]]))[0]
+    want = y_off[1].copy()
+    for b in (0, 2):
+        ia = [b, N_BITS + b]
+        want[np.ix_(ia, ia)] = y_on[1][np.ix_(ia, ia)]
+    assert np.allclose(y, want, rtol=1e-9, atol=1e-12)
+
+
+
+def test_a_shunt_at_the_breaks_of_off_stripes_hardly_loads_the_tank():
+    # An open stripe is tightly coupled to the ones that carry the current, so the voltage that its
+    # halves pick up brings its centre near the centre tap's potential: capacitance from its breaks
+    # to ground loads P and N by little.  (First written expecting about a quarter of it across
+    # P-N, as if the breaks followed their sides of the tank; the solve said otherwise, and the
+    # coupling is why: doc/failures.md, the stripe solve on the extracted tank.)
+    model = StripeModel(l_main=L_M, l_fixed=L_F, delta=DELTA, l_own=L_OWN, q_stripe=12.0)
+    sw = dict(g_on=2e-2, c_on=5e-15, g_off=1e-6, c_off=40e-15)
+    switches = Switches(**{k: np.full(N_BITS, v) for k, v in sw.items()})
+    tank = _element_tank(1e-4, 1.3e-12)
+    plain = _series_breaks(**sw)
+    shunt = 4e-15                                  # per break node, to ground
+    add = np.array([2j * np.pi * f * shunt * np.eye(2 * N_BITS) for f in F3])
+    loaded = BreakPorts(F3, plain.y_off + add, plain.y_on + add)
+    f0, _ = Network(model, switches, tank, breaks=plain).resonance(np.array([0]))
+    f1, _ = Network(model, switches, tank, breaks=loaded).resonance(np.array([0]))
+    seen = 1.3e-12 * ((f0[0] / f1[0]) ** 2 - 1)   # the capacitance across P-N that it adds
+    assert 0 < seen < 0.1 * 28 * shunt / 4

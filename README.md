@@ -80,7 +80,7 @@ signoff/pending; core.toml ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.25 (fast_cold) to 6.56% (slow_hot) | tail_supply, extracted, CI | **missed, pending** |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.88 ns (slow_cold) | tail_step, extracted, CI | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic, CI | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 277.8 (slow_hot) to 350.4 ppm (fast_cold); 0.85 to 1.13 ppm on the schematic before the core was drawn | solve_check, model against extracted, CI | **missed, pending** |
+| solve_error (own) | solve vs AC <= 20 ppm | 1.55 (fast_cold) to 1.84 ppm (slow_cold) | solve_check, model against extracted, single runs (signoff sim) | met |
 | trip_deviation (own) | each seed within 50 mV of the trip without mismatch | 24.2 mV (seed 21) | trip, schematic, CI | met |
 | word_phase_kick (own) | <= 20 mrad | 86 (fast_cold) to 260 mrad (typical); 67 to 225 with VGON from an ideal source (schematic): the switch array's own edges | vgon_step, extracted, CI | **missed, pending** |
 | word_settle (own) | <= 5 ns | 3.31 (fast_cold) to 4.28 ns (typical) | vgon_step, extracted, CI | met |

@@ -133,19 +133,26 @@ larger code, and which end that is changes with process.
 
 1. Supply 1.2 V, 27 C. IBIAS 100 uA; VREF 0.169 V; TRIM_WORD = 0; TRIM_REQ low; TRIM_CLK running
    at 100 MHz.
-2. Apply the all-off word (W = 0). Raise EN. Wait 28 ns: switch_bias and the detector's reference
-   settle from IBIAS, and the oscillator starts within 20 ns at any corner.
-3. Raise TRIM_REQ and hold it high. It is synchronised by two TRIM_CLK edges; the search then
-   tries bits 4 to 0, one per cycle. DONE rises on the 8th rising TRIM_CLK edge after TRIM_REQ
-   (70 to 80 ns later, with TRIM_REQ's phase). Read FOUND while DONE is high. This is FOUND_off.
+2. Apply the all-off word (W = 0). Raise EN, and TRIM_REQ with it or later; hold TRIM_REQ high.
+   The trim logic leaves reset on the second rising TRIM_CLK edge after EN and synchronises
+   TRIM_REQ over the next two, so the first trial goes onto the tail on the fifth edge after EN
+   (43 ns in the benches: EN at 2 ns, TRIM_REQ at 5 ns), past the detector's reference loop's
+   start (about 25 ns). The search tries bits 4 to 0, one per cycle; DONE rises five edges after
+   the first trial (95 ns in the benches). Read FOUND while DONE is high. This is FOUND_off.
+3. Before the search the tail runs at TRIM_WORD (0 before fusing), where the oscillator does not
+   start: the first trial (code 15) starts it from rest and is strobed 5 ns later, before its
+   swing has grown. A part whose threshold is 15 or less therefore reads 16 at that word
+   (seen at typical, all-on: 16 against 15). The fused code is the all-off search's at every
+   corner simulated (26 to 29), so this does not reach the fuse here.
 4. Lower TRIM_REQ (DONE falls within three edges; TC returns to TRIM_WORD). Apply the all-on word
-   (W = 16383) and repeat step 3 after 28 ns: FOUND_on.
+   (W = 16383) and raise TRIM_REQ again: the search starts on the third edge after it (no reset
+   this time). FOUND_on.
 5. Fuse max(FOUND_off, FOUND_on). Reject the part if either FOUND is 31 (no code cleared the
    reference, or only the last one) or 0 (the reference is below the smallest code's swing: the
    swing is not known to be inside the window).
 6. With the fused code on TRIM_WORD, TRIM_REQ low, the part needs no clock: stop TRIM_CLK.
 
-Each search takes about 110 ns with its wait, both about 220 ns. In the benches the found codes run
+The first search takes about 95 ns from EN, the second about 80 ns from its TRIM_REQ. In the benches the found codes run
 from 24 (fast_cold's process) to 29 (the slow process) (whole, extracted).
 
 Known limit of the search: each trial gets half a TRIM_CLK period between TC moving and the

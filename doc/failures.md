@@ -231,6 +231,33 @@ Left: the level follows the tail current and is read at code 16; at another fuse
 sits higher or lower by r_tap / 2, 0.14 mV per mA of tail at slow_hot, which by the figures above
 moves the all-on word by about 5 ppm per mA (an estimate, not run; solve_check runs at code 16).
 
+## The stripe solve sat 220 to 350 ppm above the extracted tank
+Seen: once every run took the drawn core's extraction, CI's solve_check gave 277.8 (slow_hot) to
+350.4 ppm (fast_cold) against the 20 ppm row (0.85 to 1.13 ppm on the schematic): at typical 221
+ppm at the all-off word, 245 ppm all on, up to 316 ppm at mixed words (0x2AAA).
+Cause, two parts, found here at typical (scratch decks on the joined extraction, the solve against
+the CI's own AC frequencies):
+1. Word-dependent, up to 95 ppm: the extraction puts 578 fF between break leads (a_i to b_j,
+   a_i to a_j and b_i to b_j of different bits too) and 316 fF from them to ground, which a series
+   admittance per switch, read with every break driven in antiphase at once, can only approximate.
+   A nodal solve (the stripes' halves as the SPICE form has them, the 28 breaks' own matrix read
+   one break at a time) took the spread over the 16 words down to 215 to 244 ppm.
+2. An offset of about 215 ppm: the tank was read with P and N driven in antiphase and the current
+   taken at P alone. The drawn P and N are not alike (the running Y_NN is 2.5 fF above Y_PP), so
+   that reading held half the difference, 0.63 fF of 1280 (490 ppm of C): a current drive of the
+   same tank with the inductor open read 1280.45 fF where the deck read 1279.83. The DC level
+   (0.57 mV) moved nothing; P and N have no coupling to the breaks (read: zero).
+Fix: pestrip.characterise reads the tank's 2 x 2 block (P driven alone, then N) and the breaks'
+28 x 28 matrix at all off and all on (each bit's own 2 x 2 block switches with its state, the
+drawn capacitance between bits stays), and the solve is nodal (pestrip.stripes, Network with
+BreakPorts); 15 s for the 16,384 words at a corner. Result (signoff sim solve_check, each corner
+alone, extracted core): 1.62 ppm (typical), 1.74 (slow_hot), 1.84 (slow_cold), 1.55 (fast_cold).
+steps at typical: mean_step 8.07 ppm (was 8.05), max_step 43.4 (43.3), 1,745 words in band (1,749).
+A first explanation, that an off stripe's breaks follow their sides of the tank so that their
+shunt to ground loads P and N in full, was wrong: the case written for it (tests/test_stripes.py,
+now with the answer the solve gives) showed 112 fF of such shunt worth 0.4 fF across P-N, since a
+tightly coupled open stripe's centre sits near the centre tap's potential.
+
 ## The tail current followed the supply (three attempts; still open)
 Seen (design review R3.1): the landed tail at code 16, ss, -20 C gave 3.06 / 3.50 / 3.92 mA at
 1.08 / 1.2 / 1.32 V (+/-12%): 0.25 um units and mirror copies whose drains follow VDD.

@@ -41,16 +41,19 @@ Known answers: f0 = 1/(2 pi sqrt(L C)) = 5.0329 GHz, Q2 = w0 R C = 31.62, |Z(f0)
 
 ## characterise_slow_hot/
 
-The four wrdata files that `pestrip.characterise` had ngspice-45 write in one solve_check run at
-slow_hot (ss, 1.08 V, 85 C; `signoff sim signoff/pestrip.toml solve_check --corner slow_hot`,
-schematic of core and its neighbours), kept as written, to test `switches_from` and `tank_from`:
+Wrdata files that `pestrip.characterise` had ngspice-45 write at slow_hot (ss, 1.08 V, 85 C),
+kept as written, to test `switches_from` and `tank_from`:
 
-- switches_on.txt, switches_off.txt: frequency, then re and im of y0 .. y13 (each switch's series
-  admittance, the mean of the currents into its two sides over V_a - V_b) at 11, 12 and 13 GHz,
-  every word pin high (on) or low (off), P, N and the breaks at the tank's DC level.
-- tank_run.txt, tank_idle.txt: frequency, re and im of the admittance across P-N with EN high
-  (tail code 16, at the DC level) and with EN low.
-
-The same run's tank deck printed v_dc = 1.079232450852 V (0.77 mV below VDD, from
-i_tail_dc = 5.494 mA through the fixed stripes' halves).  Known answers from the files: bit 13's
-switch on at 12 GHz, G = 0.2810700 S (3.56 ohm); off, C = 0.3208 pF.
+- switches_on.txt, switches_off.txt (one solve_check run, `signoff sim signoff/pestrip.toml
+  solve_check --corner slow_hot`, schematic of core and its neighbours): frequency, then re and im
+  of y0 .. y13 (each switch's series admittance, the mean of the currents into its two sides over
+  V_a - V_b) at 11, 12 and 13 GHz, every word pin high (on) or low (off), P, N and the breaks at
+  the tank's DC level.  Known answers: bit 13's switch on at 12 GHz, G = 0.2810700 S (3.56 ohm);
+  off, C = 0.3208 pF.
+- tank_run_p.txt, tank_run_n.txt, tank_idle_p.txt, tank_idle_n.txt (`characterise.tank` at
+  slow_hot from the kit's libraries, `Corner.from_kit("slow_hot", "ss", 1.08, 85, ...)`, drawn
+  core's joined extraction, 24 December 2026): frequency, re and im of the currents into P and N
+  with P driven alone (_p: ypp, ynp) and N driven alone (_n: ypn, ynn), 1 V, the breaks held, EN
+  high (run, tail code 16, at the DC level) and EN low (idle).  That run's tank deck printed
+  v_dc = 1.079224751052 V.  Known answers from the files: at 12 GHz the running Y_PP is 113.96 mS
+  of susceptance and Y_NP -93.05 mS.
