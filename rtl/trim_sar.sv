@@ -12,8 +12,8 @@
 // is not resynchronised.
 //
 // TC = trial code during the search, FOUND while TRIM_REQ stays high after DONE, otherwise the
-// fused TRIM_WORD (combinational, so the fused word reaches the tail with no clock running and
-// during reset). The frequency word never reaches this logic.
+// fused TRIM_WORD (through a mux alone, so the fused word reaches the tail with no clock running
+// and during reset). The frequency word never reaches this logic.
 `timescale 1ns / 1ps
 
 module trim_sar (
@@ -59,40 +59,68 @@ module trim_sar (
     logic [4:0] c, probe;
     wire  [4:0] trial = c & ~probe;
 
-    always_ff @(posedge CLK or negedge rst_n) begin
-        if (!rst_n) begin
-            busy  <= 1'b0;
-            c     <= 5'd31;
-            probe <= 5'b00000;
-            FOUND <= 5'd0;
-            DONE  <= 1'b0;
-        end else if (busy) begin
+    // The next state of the search, from the present state and DEC.
+    logic       busy_n, done_n;
+    logic [4:0] c_n, probe_n, found_n;
+    always_comb begin
+        busy_n  = busy;
+        c_n     = c;
+        probe_n = probe;
+        found_n = FOUND;
+        done_n  = DONE;
+        if (busy) begin
             if (!req_sync) begin               // request withdrawn: abandon the search
-                busy  <= 1'b0;
-                probe <= 5'b00000;
+                busy_n  = 1'b0;
+                probe_n = 5'b00000;
             end else begin
-                if (DEC) c <= trial;           // the trial still clears: keep the bit cleared
-                probe <= probe >> 1;
+                if (DEC) c_n = trial;          // the trial still clears: keep the bit cleared
+                probe_n = probe >> 1;
                 if (probe == 5'b00001) begin   // bit 0 decided: the search is over
-                    FOUND <= DEC ? trial : c;
-                    DONE  <= 1'b1;
-                    busy  <= 1'b0;
+                    found_n = DEC ? trial : c;
+                    done_n  = 1'b1;
+                    busy_n  = 1'b0;
                 end
             end
         end else if (req_rise) begin           // start: c = 31, first trial clears bit 4
-            busy  <= 1'b1;
-            c     <= 5'd31;
-            probe <= 5'b10000;
-            DONE  <= 1'b0;
+            busy_n  = 1'b1;
+            c_n     = 5'd31;
+            probe_n = 5'b10000;
+            done_n  = 1'b0;
         end else if (!req_sync) begin
-            DONE  <= 1'b0;                     // FOUND keeps its value
+            done_n  = 1'b0;                    // FOUND keeps its value
+        end
+    end
+
+    // TC for the cycle that an edge starts is worked out before that edge and held in flops of
+    // its own (tc_q, and tc_own: TC is the search's), so that a trial code leaves the logic one
+    // flop and one mux after TRIM_CLK rises: the comparator strobes half a period later, and the
+    // tail, tank and detector need nearly all of it.  req_meta is what req_sync holds after the
+    // edge.  TRIM_WORD reaches TC through the mux alone, with no clock and during reset.
+    logic [4:0] tc_q;
+    logic       tc_own;
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            busy   <= 1'b0;
+            c      <= 5'd31;
+            probe  <= 5'b00000;
+            FOUND  <= 5'd0;
+            DONE   <= 1'b0;
+            tc_q   <= 5'd0;
+            tc_own <= 1'b0;
+        end else begin
+            busy   <= busy_n;
+            c      <= c_n;
+            probe  <= probe_n;
+            FOUND  <= found_n;
+            DONE   <= done_n;
+            tc_own <= busy_n | (done_n & req_meta);
+            tc_q   <= busy_n ? (c_n & ~probe_n) : found_n;
         end
     end
 
     always_comb begin
-        if (busy)                  TC = trial;
-        else if (DONE && req_sync) TC = FOUND;
-        else                       TC = TRIM_WORD;
+        if (tc_own) TC = tc_q;
+        else        TC = TRIM_WORD;
     end
 
 endmodule

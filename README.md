@@ -75,7 +75,7 @@ signoff/pending; core.toml ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | phase_noise (stretch) | <= -105 dBc/Hz at 1 MHz | -111.0 dBc/Hz (slow_hot), -111.8 typical, -112.6 fast_cold, -113.7 slow_cold; FoM 183 to 189 dB; noise factor 2.0 to 2.5 at the operating point, at the 0.4 V swing floor, tail code 24 | pn, Leeson estimate from .noise (not a periodic noise analysis), extracted, single runs | met (stretch) |
 | logic_bench | the trim logic's self-checking bench: no miss | 0 misses of 3,993 checks | logic, RTL in Icarus (no corner) | met |
 | logic_reset | no unknown output after EN low and its release | 0 unknown of 816 looks | logic, RTL in Icarus (no corner) | met |
-| slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.42 ns (slow), -0.56 ns (fast): TC 1.52 ns after TRIM_CLK against the plan's 0.3 ns; every other path meets | flow, routed gates | **missed, pending** |
+| slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.13 ns (slow), -0.43 ns (fast): TC 1.23 ns after TRIM_CLK (from flops of its own, one mux) against the plan's 0.3 ns; every other path meets | flow, routed gates | **missed, pending** |
 | route_violations | 0 after detailed routing | 0 | flow, routed gates | met |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.25 (fast_cold) to 6.56% (slow_hot) | tail_supply, extracted, CI | **missed, pending** |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.88 ns (slow_cold) | tail_step, extracted, CI | met |

@@ -93,7 +93,7 @@ has every row of the sign-off with its status.
 | phase noise at 1 MHz, Leeson estimate from .noise | -111.0 (slow_hot) to -113.7 dBc/Hz (slow_cold) | <= -105 (stretch) | pn, extracted, single runs |
 | Verilog-A model against transistors, frequency | 0.025 to 0.146% (fast_cold) | <= 0.5 | agree, model against extracted, single runs |
 | trim logic: bench misses; unknowns after reset | 0; 0 | 0; 0 | logic, RTL in Icarus |
-| trim logic routed: slack slow / fast; route violations | -1.42 / -0.56 ns (**missed**); 0 | >= 0; 0 | flow, routed gates |
+| trim logic routed: slack slow / fast; route violations | -1.13 / -0.43 ns (**missed**); 0 | >= 0; 0 | flow, routed gates |
 
 ## Curves
 
@@ -156,7 +156,7 @@ The first search takes about 95 ns from EN, the second about 80 ns from its TRIM
 from 24 (fast_cold's process) to 29 (the slow process) (whole, extracted).
 
 Known limit of the search: each trial gets half a TRIM_CLK period between TC moving and the
-comparator's strobe. The routed trim logic puts TC out 0.66 (fast) to 1.52 ns (slow) after the
+comparator's strobe. The routed trim logic puts TC out 0.53 (fast) to 1.23 ns (slow) after the
 clock edge (flow), where the transistor benches model 0.19 ns; with TC 2.0 ns late the all-off
 search found one code higher at tt and ss (27 to 28, 29 to 30; extracted, the tester's
 conditions), so a part may fuse one code (about 2% of swing) above the smallest that clears.

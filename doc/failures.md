@@ -423,7 +423,7 @@ What stays: the band's 1.6% and 0.94% to spare at the two ends do not cover the 
 ways of writing the same drawn fingers differ by; the joined netlist is the one that follows the
 kit's model.
 
-## The trim logic's gates miss the trial's budget for TC (slack_slow, slack_fast; open)
+## The trim logic's gates miss the trial's budget for TC (slack_slow, slack_fast; open, two attempts)
 Seen: the bench flow (the stock OpenROAD flow, routed, OpenRCX, 5% derate, 23 December 2026; doc/flow.md)
 gives TC at its pins 1.52 ns after TRIM_CLK rises at the slow corner and 0.66 ns at the fast
 corner, where flow/trim_sar.sdc asks for 0.3 ns: slack -1.42 and -0.56 ns. Every other path
@@ -452,6 +452,18 @@ next trial put on TC as soon as DEC resolves (both candidates ready before the s
 for each trial after the first, within five cycles): a change of the RTL, its bench and the
 plan, not begun. The constraint stays as the plan states it, so the rows show the miss; the
 transistor benches still run the logic's model at about 0.19 ns, not the routed gates' delay.
+Attempt 2 (kept): TC from flops of its own. rtl/trim_sar.sv works out the next cycle's TC before
+the edge (the search's next state, then its trial code or FOUND) into tc_q and a select flop,
+tc_own, and TC is one mux after them (TRIM_WORD still reaches TC through that mux alone, with no
+clock). The same TC at every edge: the logic bench 0 misses of 3,993 checks, the reset test 0
+unknowns; the planted fault rewritten for the new lines, still caught (262 misses). The flow
+(python3 -m pestrip.flow_bench, outside the sign-off, 24 December 2026): TC at the slow corner
+1.23 ns after TRIM_CLK rises (clock tree 0.36, tc_own's clock to Q 0.39 with its five loads,
+mux2 0.34, output buffer 0.14), slack -1.13 ns (was -1.42); fast -0.43 ns (was -0.56); hold 0.43
+and 0.15 ns; 0 route violations. Still 0.9 ns over the plan's 0.3 ns: the budget is below a
+flop, a mux and a buffer of this kit at ss, so a third attempt has to move the trial's timing
+(the strobe later in the cycle, or the next trial on TC as soon as DEC resolves), with the
+analog part's settling checked against it as in attempt 1.
 
 ## The Verilog-A model's first cut ran 0.55% fast
 Seen: with the tank's L, C and R_p from its AC with EN low (tail off) and the gain cell's DC law,
