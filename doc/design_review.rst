@@ -175,7 +175,9 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - high
      - no wall-clock limits; parallel searches; detector bias without EN; the trip's run without
        mismatch starts near its trip and its staircase takes 6 mV steps; the extracted core's
-       fingers joined for simulation, in core.toml too
-     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,728 s with nothing
-       else running (3,992 s with the machine loaded 20 to 26 by other work), not the 30 minutes
-       aimed at (pending ci-time)
+       fingers joined for simulation, in core.toml too; the tester's request at 5 ns; the two
+       configurations side by side
+     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,992 s with nothing
+       else running (24 December; 2,728 s the day before, 3,992 s with the machine loaded 20 to 26
+       by other work), not the 30 minutes aimed at (pending ci-time; two attempts and the CPU
+       analysis in doc/failures.md)

@@ -44,10 +44,10 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Figures from the clean-clone CI of 23-24 December 2026 (`.ci/run`, `signoff run` on every corner:
-"CI") unless a row says otherwise (the same figures in the two CI runs of that day for the rows
-that both ran); the agree and pn figures of the single runs (`signoff sim signoff/pestrip.toml
-BENCH --corner C`) were the same in the last CI. "Extracted" means
+Figures from the clean-clone CI of 24 December 2026 (`.ci/run` at commit bad55aa, `signoff run`
+on every corner: "CI") unless a row says otherwise; the rows that the day's changes (the nodal
+stripe solve, the search's request at 5 ns, the trip windows, TC from flops) left alone read the
+same as in the CI of 23-24 December. "Extracted" means
 transistor-level ngspice with the drawn core's extraction (Magic, capacitance only, each
 transistor's fingers joined again into one instance: layout/merge_fingers.py) and its leads' drawn
 series resistance (spice/core_leads.spice), the other blocks from their xschem schematics (the
@@ -62,28 +62,28 @@ signoff/pending; core.toml ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | band_low | all-off, highest f over 32 tail codes <= 11.98 GHz | 11.791 GHz (fast_cold) | tank_ac, extracted, CI | met, 1.6% to spare |
 | band_high | all-on, lowest f over 32 tail codes >= 12.15 GHz | 12.265 GHz (slow_hot) | tank_ac, extracted, CI | met, 0.94% to spare |
 | core_band_high (core.toml) | the same in the core's own configuration | 12.265 GHz (slow_hot); 11.970 GHz on Magic's netlist as written, one instance a finger (doc/failures.md) | tank_ac, extracted, CI | met (SIGNOFF PASS core) |
-| mean_step | <= 10 ppm | 6.37 (fast_cold) to 8.05 ppm (typical) | steps, model, CI | met |
-| max_step (stretch) | <= 26 ppm | 32.5 (fast_cold) to 43.3 ppm (typical) | steps, model, CI | missed (stretch) |
+| mean_step | <= 10 ppm | 6.32 (fast_cold) to 8.07 ppm (typical) | steps, model, CI | met |
+| max_step (stretch) | <= 26 ppm | 32.8 (slow_hot) to 43.4 ppm (typical) | steps, model, CI | missed (stretch) |
 | swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word); 0.462 to 0.504 V elsewhere | whole, extracted, CI | met, 17 mV to spare |
 | swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word); 0.683 V typical, 0.597 slow_hot, 0.558 slow_cold | whole, extracted, CI | **missed, pending** |
 | power | <= 26 mW at typical | 25.1 mW | whole, extracted, CI | met |
 | function_typ, function | cover margin >= 0 | 517 MHz (typical); 113 (fast_cold) to 268 MHz | whole, extracted, CI | met |
 | startup | <= 20 ns at slow | 18.2 ns (slow_hot), 14.8 ns (slow_cold) | startup, extracted, CI | met, 1.8 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic, CI | met |
-| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.0 mV (trip without mismatch 471.3 mV; 6 mV staircase steps) | trip, schematic, CI | met |
-| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted, single runs | met |
+| trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.3 mV (trip without mismatch 471.1 mV; 6 mV staircase steps) | trip, schematic, CI | met |
+| model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted, CI | met |
 | phase_noise (stretch) | <= -105 dBc/Hz at 1 MHz | -111.0 dBc/Hz (slow_hot), -111.8 typical, -112.6 fast_cold, -113.7 slow_cold; FoM 183 to 189 dB; noise factor 2.0 to 2.5 at the operating point, at the 0.4 V swing floor, tail code 24 | pn, Leeson estimate from .noise (not a periodic noise analysis), extracted, single runs | met (stretch) |
 | logic_bench | the trim logic's self-checking bench: no miss | 0 misses of 3,993 checks | logic, RTL in Icarus (no corner) | met |
 | logic_reset | no unknown output after EN low and its release | 0 unknown of 816 looks | logic, RTL in Icarus (no corner) | met |
-| slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.13 ns (slow), -0.43 ns (fast): TC 1.23 ns after TRIM_CLK (from flops of its own, one mux) against the plan's 0.3 ns; every other path meets | flow, routed gates | **missed, pending** |
+| slack_slow, slack_fast | worst setup or hold slack >= 0, 5% derate | -1.13 ns (slow), -0.43 ns (fast): TC 1.23 ns after TRIM_CLK (from flops of its own, one mux) against the plan's 0.3 ns; every other path meets | flow, routed gates, CI | **missed, pending** |
 | route_violations | 0 after detailed routing | 0 | flow, routed gates | met |
 | tail_supply (own) | tail within 2% over 1.08 to 1.32 V | 3.25 (fast_cold) to 6.56% (slow_hot) | tail_supply, extracted, CI | **missed, pending** |
 | tail_settle (own) | VBT within 1% in 1 ns | 0 to 0.88 ns (slow_cold) | tail_step, extracted, CI | met |
 | vgon_headroom, vgon_loop (own) | VGON >= 50 mV; pm >= 45 deg | 56 mV (slow_cold); 72.7 to 75.1 deg | sb_level, sb_loop, schematic, CI | met |
-| solve_error (own) | solve vs AC <= 20 ppm | 1.55 (fast_cold) to 1.84 ppm (slow_cold) | solve_check, model against extracted, single runs (signoff sim) | met |
-| trip_deviation (own) | each seed within 50 mV of the trip without mismatch | 24.2 mV (seed 21) | trip, schematic, CI | met |
-| word_phase_kick (own) | <= 20 mrad | 86 (fast_cold) to 260 mrad (typical); 67 to 225 with VGON from an ideal source (schematic): the switch array's own edges | vgon_step, extracted, CI | **missed, pending** |
-| word_settle (own) | <= 5 ns | 3.31 (fast_cold) to 4.28 ns (typical) | vgon_step, extracted, CI | met |
+| solve_error (own) | solve vs AC <= 20 ppm | 1.55 (fast_cold) to 1.84 ppm (slow_cold); 277.8 to 350.4 ppm before the nodal solve (doc/failures.md) | solve_check, model against extracted, CI | met |
+| trip_deviation (own) | each seed within 50 mV of the trip without mismatch | 24.1 mV (seed 3) | trip, schematic, CI | met |
+| word_phase_kick (own) | <= 20 mrad | 92 (fast_cold) to 260 mrad (typical); 67 to 225 with VGON from an ideal source (schematic): the switch array's own edges | vgon_step, extracted, CI | **missed, pending** |
+| word_settle (own) | <= 5 ns | 3.39 (fast_cold) to 4.28 ns (typical) | vgon_step, extracted, CI | met |
 | rp_word_low, rp_word_high (own) | in-band R_p / lower end's 0.952 to 1.28 | 1.053 to 1.251 | steps, model, CI | met |
 
 More: found codes (all-off search / all-on search; the larger is fused) in CI: typical 27 / 16,
@@ -193,26 +193,28 @@ tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on swit
 ## Times
 
 Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`,
-23-24 December 2026, nothing else running; CI itself puts up to two ngspice runs on a core, since
-each whole and startup run searches at both words side by side) took 2,728 s: core.toml 111 s,
-pestrip.toml 2,590 s. An earlier clean-clone CI with the machine loaded 20 to 26 by other work took
-3,992 s. Each bench's runs in the last CI (the spread over its corners or seeds):
+24 December 2026, commit bad55aa, nothing else running; CI itself puts up to two ngspice runs on a
+core, since each whole, startup and trip run simulates two decks side by side) took 2,992 s:
+core.toml 221 s, run beside pestrip.toml's 2,959 s. The CI before it, on 23-24 December, took
+2,728 s, and one with the machine loaded 20 to 26 by other work 3,992 s. Each bench's runs in the
+last CI (the spread over its corners or seeds):
 
 | bench | runs | wall time a run in CI |
 |---|---|---|
-| whole (two trim searches side by side, 107 ns each, then 63 ns at the corner) | 4 | 29 to 38 min |
-| startup (the trim, then 25 ns) | 2 | 21.5 min |
-| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 5.9 to 6.8 min |
-| tail_step | 4 | 2.7 to 3.3 min |
-| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | 4 | 2.3 to 2.7 min |
-| tank_ac (66 AC sweeps) | 4 | 1.7 to 2.5 min |
-| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | 1 | 2.1 min |
-| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.0 to 3.4 min |
-| solve_check (the switches and the tank, then 16 AC sweeps) | 4 | 0.7 to 0.8 min |
-| pn, steps, sb_level, sb_loop, det_loop, tail_supply, logic | 4 each (logic 1) | under 15 s |
+| whole (the stripe solve, two trim searches side by side to 97 ns each, then 63 ns at the corner) | 4 | 34 to 43 min (the searches 22 to 30 min, the deck 13 min) |
+| startup (the trim, then 25 ns) | 2 | 24 min |
+| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 8.8 to 9.6 min |
+| tail_step | 4 | 3.6 to 4.3 min |
+| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | 4 | 2.6 to 2.8 min |
+| tank_ac (66 AC sweeps) | 4 | 2.6 to 2.9 min |
+| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | 1 | 2.0 min |
+| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.0 to 3.6 min |
+| steps, solve_check (the tank's block, the breaks' matrix and the switches, then the solve; solve_check adds 16 AC sweeps) | 4 each | 1.5 to 2.1 min |
+| pn, sb_level, sb_loop, det_loop, tail_supply, logic | 4 each (logic 1) | under 15 s |
 
 Outside CI: `make layout` about 10 s; `make test` about 15 s; `make hold` 3,255 s and `make
 sweep-codes` 3,484 s, side by side on 7 cores.
 
-CI is over the 30 minutes aimed at (pending ci-time): the trims (two 107 ns transients of the whole
-oscillator in each of the six whole and startup runs) and the 40 trip seeds carry it.
+CI is over the 30 minutes aimed at (pending ci-time): the trims (two search transients of the whole
+oscillator in each of the six whole and startup runs) and the 40 trip seeds carry it, about 290
+CPU-minutes in all (doc/failures.md).

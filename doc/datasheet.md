@@ -69,29 +69,29 @@ passives best).
 
 ## Results
 
-From the clean-clone CI of 23 December 2026 (`signoff run` at the four corners) unless marked
-"single run" (`signoff sim signoff/pestrip.toml BENCH --corner C`). The README's results table
+From the clean-clone CI of 24 December 2026 (`signoff run` at the four corners, commit bad55aa). The README's results table
 has every row of the sign-off with its status.
 
 | figure | value (corner) | limit | run, source |
 |---|---|---|---|
 | all-off word, highest frequency over the 32 tail codes | 11.791 GHz (fast_cold) | <= 11.98 | tank_ac, extracted |
 | all-on word, lowest frequency over the 32 tail codes | 12.265 GHz (slow_hot) | >= 12.15 | tank_ac, extracted |
-| mean sorted step in the band | 6.37 (fast_cold) to 8.05 ppm (typical) | <= 10 | steps, model |
-| largest sorted step in the band | 32.5 to 43.3 ppm | <= 26 (stretch, missed) | steps, model |
+| mean sorted step in the band | 6.32 (fast_cold) to 8.07 ppm (typical) | <= 10 | steps, model |
+| largest sorted step in the band | 32.8 to 43.4 ppm | <= 26 (stretch, missed) | steps, model |
 | swing after trim, the lower end word | 0.417 V (slow_hot) to 0.504 V | >= 0.4 | whole, extracted |
 | swing after trim, the higher end word | 0.558 to 0.717 V (fast_cold) | <= 0.7 (**missed** at fast_cold) | whole, extracted |
 | power after trim | 25.1 mW (typical) | <= 26 | whole, extracted |
 | band covered, margin at the doubler input | 113 (fast_cold) to 517 MHz (typical) | >= 0 | whole, extracted |
 | start-up, EN to 90% swing from 1 mV | 18.2 ns (slow_hot), 14.8 ns (slow_cold) | <= 20 | startup, extracted |
-| trip, sigma of 40 mismatch seeds at slow_cold | 12.0 mV (trip 471.3 mV without mismatch); largest deviation 24.2 mV | <= 16.67; each <= 50 | trip, schematic |
+| trip, sigma of 40 mismatch seeds at slow_cold | 12.3 mV (trip 471.1 mV without mismatch); largest deviation 24.1 mV | <= 16.67; each <= 50 | trip, schematic |
 | detector loop's phase margin | 54.2 (fast_cold) to 64.5 deg | >= 45 | det_loop, schematic |
 | VGON (switch on-level) | 56 mV (slow_cold) to 384 mV (fast_cold) | >= 50 mV | sb_level, schematic |
-| word change, frequency within 10 ppm | 3.31 (fast_cold) to 4.28 ns (typical) | <= 5 | vgon_step, extracted |
-| word change, phase kick | 86 (fast_cold) to 260 mrad (typical) | <= 20 (**missed**) | vgon_step, extracted |
+| word change, frequency within 10 ppm | 3.39 (fast_cold) to 4.28 ns (typical) | <= 5 | vgon_step, extracted |
+| word change, phase kick | 92 (fast_cold) to 260 mrad (typical) | <= 20 (**missed**) | vgon_step, extracted |
 | tail current over 1.08 to 1.32 V | 3.3 (fast_cold) to 6.6% (slow_hot) | <= 2 (**missed**) | tail_supply, extracted |
-| phase noise at 1 MHz, Leeson estimate from .noise | -111.0 (slow_hot) to -113.7 dBc/Hz (slow_cold) | <= -105 (stretch) | pn, extracted, single runs |
-| Verilog-A model against transistors, frequency | 0.025 to 0.146% (fast_cold) | <= 0.5 | agree, model against extracted, single runs |
+| phase noise at 1 MHz, Leeson estimate from .noise | -111.0 (slow_hot) to -113.7 dBc/Hz (slow_cold) | <= -105 (stretch) | pn, extracted |
+| Verilog-A model against transistors, frequency | 0.025 to 0.146% (fast_cold) | <= 0.5 | agree, model against extracted |
+| stripe solve against AC of the same tank, 16 words | 1.55 (fast_cold) to 1.84 ppm (slow_cold) | <= 20 | solve_check, model against extracted |
 | trim logic: bench misses; unknowns after reset | 0; 0 | 0; 0 | logic, RTL in Icarus |
 | trim logic routed: slack slow / fast; route violations | -1.13 / -0.43 ns (**missed**); 0 | >= 0; 0 | flow, routed gates |
 
@@ -169,13 +169,13 @@ schematic), through the comparator's strobe and reset on the tank: stop it after
 - **Frequency against word.** The word is not monotonic: sort the 16,384 frequencies once and
   let the loop index the sorted list. Each bit's frequency step (the word with the bit less the
   word without it, over the pairs that touch the band, mean and spread) is in doc/code_table.md
-  (`make code-table`, model). At typical: bit 13 684 MHz (642 to 724), bit 12 323 MHz, bit 7
-  17.5 MHz (14.7 to 20.7), bit 0 0.69 MHz (0.53 to 0.90); each bit's step moves 0.6 to 1.6x over
-  the corners (fast_cold the largest). The sorted step in the band: mean 6.37 (fast_cold) to
-  8.05 ppm (typical), largest 32.5 to 43.3 ppm (model).
-- **Words in the band.** 1,750 (typical) to 2,211 (fast_cold) of the 16,384 (model).
+  (`make code-table`, model). At typical: bit 13 682 MHz (641 to 724), bit 12 324 MHz, bit 7
+  17.5 MHz (14.7 to 20.6), bit 0 0.70 MHz (0.53 to 0.90); each bit's step moves 0.6 to 1.6x over
+  the corners (fast_cold the largest). The sorted step in the band: mean 6.32 (fast_cold) to
+  8.07 ppm (typical), largest 32.8 to 43.4 ppm (model).
+- **Words in the band.** 1,745 (typical) to 2,229 (fast_cold) of the 16,384 (model).
 - **After a word change.** The largest sorted-neighbour change (an MSB carry) and back: the
-  frequency comes within 10 ppm in 3.31 (fast_cold) to 4.28 ns (typical), and the phase kicks 86
+  frequency comes within 10 ppm in 3.39 (fast_cold) to 4.28 ns (typical), and the phase kicks 92
   (fast_cold) to 260 mrad (typical) (vgon_step, extracted, CI). The kick comes from the switch
   array's own edges (the turn-off edges finish before the turn-on edges; 67 to 225 mrad with VGON
   from an ideal source, schematic): budget it in the loop, or change the word where the loop

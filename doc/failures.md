@@ -465,6 +465,38 @@ flop, a mux and a buffer of this kit at ss, so a third attempt has to move the t
 (the strobe later in the cycle, or the next trial on TC as soon as DEC resolves), with the
 analog part's settling checked against it as in attempt 1.
 
+## CI takes more than its 30 minutes (ci-time; open, two attempts)
+Seen: clean-clone CI 2,728 s (23-24 December, nothing else running), against the 30 minutes that
+CI aims at; 3,992 s with the machine loaded by other work.
+Attempt 1 (the session before, none kept): a content-keyed cache of identical trims (removed
+before use: benches share no results), reltol 1e-3 (the search at ss found 30 where it found 29),
+KLU (no gain), a two-stage tank_ac sweep (the operating points dominate).
+Attempt 2 (24 December): each bench's cost measured alone first (scratch copies of CI's decks,
+typical, one ngspice each, the machine otherwise idle). A trim search ran 585 s: 27,600 steps at
+rest (the tail at the unfused code 0 does not oscillate; 2 ps steps, 5.2 ms each) to the first
+trial, 43,000 while oscillating (1.1 ps, set by the truncation error, not by the 2 ps bound; 10.3
+ms each, 82% of it in the MOS models: 391 PSP instances). The whole deck after the trim ran 505
+s, a trip seed 84 s with 44 s for its run without mismatch, vgon_step 345 s (40 ns).
+Kept: TRIM_REQ at 5 ns instead of 30 ns (the logic's reset and synchroniser still hold the first
+trial to 45 ns, 43 ns after EN), FOUND read at 96 ns: 526 s a search, FOUND the same at typical
+on both words (27 and 16); the trip's sample window from 43 mV under the nominal trip (3.6 sigma;
+the largest deviation over the 40 seeds is 24.2 mV) and its run without mismatch from two steps
+under its trip: 69 s and 36 s at seed 7; the two configurations run side by side; the vgon_step
+rows first among the project's own rows, so that the sign-off starts that bench sooner.
+Tried and not kept: a 200 mV start kick, to read the whole bench's words sooner (the swing still
+rises after start-up: the all-on word 0.660 V over 12 to 20 ns against 0.684 V over 22 to 30 ns
+at typical, settle 3.6%; vgon_step's frequency settling read 6.20 ns against 4.28); a 5 or 10 ps
+step bound in the trim (the oscillator, started from rest by the first trial, is damped by the
+integration: FOUND 28 and 31 against 27); trtol 14 (6% less time, figures unchanged; not worth a
+second tolerance). A sign-off's bench order in the configuration does not set the order of runs:
+the rows do (seen in CI's run folders).
+Analysis: about 290 CPU-minutes in all at the costs above (the twelve searches 110, the 40 trip
+seeds 70, the four whole decks 34, vgon_step 33, the rest about 40), so at least 36 minutes on 8
+cores, CI's 2 to 3 minutes of set-up and the core's configuration aside. 30 minutes needs fewer
+search transients (benches share no results: each whole and startup run trims for itself, the
+slow corners four times the same trim) or less simulated oscillator time than the rows ask for.
+CI after attempt 2: see signoff/pending (ci-time) and the README's times.
+
 ## The Verilog-A model's first cut ran 0.55% fast
 Seen: with the tank's L, C and R_p from its AC with EN low (tail off) and the gain cell's DC law,
 the model at the all-off word, tail code 24, ran at 11.549 GHz. The transistor transient of the
