@@ -33,34 +33,37 @@ read (tests/test_flow_bench.py).
 
 ## The run
 
-`signoff sim signoff/pestrip.toml flow --out build/run_flow`, 23 December 2026, commit 9c94259,
-beside other work (load average 19 to 21 on 8 cores): 1 min 35 s wall in all; the flow, synthesis
-to detailed route, 93 s of it by run.sh's own count (global route 19 s, detailed route 32 s), the
-two timing sessions under a second each. Two earlier runs of the same files gave the same figures
-in 1 min 44 s and 1 min 48 s. Routed gates, OpenRCX parasitics; no transistor-level simulation.
+The bench flow inside the clean-clone CI of 24 December 2026 (commit bad55aa, `signoff run
+signoff/pestrip.toml`, beside the other benches): synthesis to detailed route in 119 s by run.sh's
+own count, the two timing sessions under a second each. Routed gates, OpenRCX parasitics; no
+transistor-level simulation. The rows marked (23 Dec) are from the run before TC moved into flops
+of its own (`signoff sim signoff/pestrip.toml flow --out build/run_flow`, commit 9c94259): the
+timing logs list each group's three worst paths, and those paths are not among them now.
 
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
-| setup slack (worst, ns) | -1.4228 (TC[2]) | -0.5563 (TC[2]) |
-| hold slack (worst, ns) | 0.4468 | 0.1551 (req_sync to req_prev) |
-| slack_*_ns (the row) | **-1.4228** | **-0.5563** |
-| DEC to its register, setup slack | 1.95 ns | 2.41 ns |
-| between registers, setup slack | 7.32 ns | 8.75 ns |
-| EN and TRIM_REQ to the first flop, against 1 ns | 0.62 ns to spare | 0.84 ns |
-| clock to TC at the pin | 1.50 to 1.52 ns | 0.65 to 0.66 ns |
-| FOUND, DONE, setup slack | 3.83 ns | 4.38 ns |
+| setup slack (worst, ns) | -1.1297 (TC[3]) | -0.4289 (TC[3]) |
+| hold slack (worst, ns) | 0.4305 (req_meta to tc_own) | 0.1501 (req_meta to tc_own) |
+| slack_*_ns (the row) | **-1.1297** | **-0.4289** |
+| clock to TC at the pin | 1.23 ns | 0.53 ns |
+| EN and TRIM_REQ to the first flop, against 1 ns | 0.63 ns to spare | 0.84 ns |
+| recovery, rst_n to the search's flops | 8.24 ns | 9.14 ns |
+| DEC to its register, setup slack (23 Dec) | 1.95 ns | 2.41 ns |
+| between registers, setup slack (23 Dec) | 7.32 ns | 8.75 ns |
+| FOUND, DONE, setup slack (23 Dec) | 3.83 ns | 4.38 ns |
 
-drc_violations = 0: the router's count went 82, 15, 9, 0 over its iterations, and its report is
-empty. 94 cells after synthesis (22 flip-flops, 1,842 um2), 2,308 um2 placed in a 7,105 um2 core
-(32%), die 120.8 um square (the platform's power ring takes the margin).
+drc_violations = 0 (the router's log and its empty report agree). Design area 2,674 um2 at 29%
+utilisation (the 23 December run: 94 cells, 22 flip-flops; the RTL has since added six flops,
+tc_q and tc_own).
 
-slack_slow and slack_fast are missed: every path meets but those to TC. At slow TC comes 1.52 ns
-after TRIM_CLK rises (clock tree 0.34 ns, clock to Q 0.32 ns, the search's and the fused word's
-muxes and the output buffer 0.86 ns), against the 0.3 ns the plan's trial timing leaves the cells
-before the tail, tank and detector take the rest of the half period. The whole and startup benches
-run the logic through d_cosim with about 0.19 ns from clock to TC, so their searches assumed that
-budget. This is the trial's timing, not a flow setting: doc/failures.md ("The trim logic's gates
-miss the trial's budget for TC") and signoff/pending.
+slack_slow and slack_fast are missed: every path meets but those to TC. At slow TC comes 1.23 ns
+after TRIM_CLK rises (clock tree 0.36 ns, tc_own's clock to Q 0.39 ns with its five loads, the
+mux 0.34 ns, the output buffer 0.14 ns; 1.52 ns with the search's and the fused word's muxes
+after the search's registers, the first cut), against the 0.3 ns the plan's trial timing leaves
+the cells before the tail, tank and detector take the rest of the half period. The whole and
+startup benches run the logic through d_cosim with about 0.19 ns from clock to TC, so their
+searches assumed that budget. This is the trial's timing, not a flow setting: doc/failures.md
+("The trim logic's gates miss the trial's budget for TC") and signoff/pending.
 
 ## What was not run
 
