@@ -185,10 +185,13 @@ main loop's flux and adds its own path L_o,b; so the bits do not tune each other
 is d_b^2 / L_o,b (pestrip/stripes.py). The weights are in ratio 1.89 from bit to bit; the switches'
 widths follow their stripes' currents. `model/fit_stripes.py` fits the main inductance and the
 all-on reduction to f(all-off) = 11.39 GHz and f(all-on) = 12.78 GHz at typical with the switch and
-tank admittances that ngspice gives there (the L.C products, not L alone). The steps bench solves
-all 16,384 words at each corner from that corner's switch and tank admittances, read at 11, 12 and
-13 GHz and at the tank's DC level: the tail current, in through the fixed stripes from the centre
-tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on switches' Vsg.
+tank admittances that ngspice gives there (the L.C products, not L alone; the fit takes each switch
+as a series admittance). The steps bench solves all 16,384 words at each corner as a nodal network:
+the stripes' halves, the tank's 2 x 2 block at P and N, and the 28 breaks' admittance matrix of the
+drawn core (each bit's own block on or off, the capacitance between bits' breaks kept), read at 11,
+12 and 13 GHz and at the tank's DC level: the tail current, in through the fixed stripes from the
+centre tap, holds P, N and the breaks 0.35 to 0.77 mV below VDD, which sets the on switches' Vsg.
+The solve sits within 1.84 ppm of ngspice's AC of the same tank (solve_check, CI).
 
 ## Times
 
