@@ -92,7 +92,7 @@ def trip(folder: Path) -> None:
     ax.set_xlabel("trip swing, differential peak (mV)")
     ax.set_ylabel("samples")
     ax.set_title(f"Trip of {trips.size} mismatch samples at slow_cold: mean {trips.mean():.1f}, "
-                 f"sigma {trips.std(ddof=1):.1f} mV (schematic; +/-50 mV dotted)", fontsize=9)
+                 f"sigma {trips.std(ddof=1):.1f} mV (schematic; +/-50 mV dotted)", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()

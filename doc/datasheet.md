@@ -111,7 +111,7 @@ slow_hot`, extracted, `python3 model/plot_datasheet.py startup`):
 
 ![start-up](plots/startup.png)
 
-The trip of the 40 mismatch samples at slow_cold (the CI run, schematic of the detector and the
+The trip of the 40 mismatch samples at slow_cold (the CI run of 24 December, schematic of the detector and the
 comparator, `python3 model/plot_datasheet.py trip`):
 
 ![trip histogram](plots/trip_hist.png)
