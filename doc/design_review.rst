@@ -29,7 +29,12 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
        4.8 ns after its strobe, the falling edge): every trial strobed steady and right, 0 misses of
        3,993 checks (`signoff sim` logic, RTL in Icarus); the same bench with the search clocked on
        the falling edge, sampling DEC at the strobe, gave 618 misses (a scratch copy, not a
-       planted fault). The per-code sweep (make sweep-codes, extracted, tester's conditions): FOUND equals the smallest code whose DEC is 1 at tt all-off, ss all-off and ss all-on, and is one code high at tt all-on (16 against 15; pending search-smallest)
+       planted fault). The per-code sweep (make sweep-codes, extracted, tester's conditions):
+       FOUND equals the smallest code whose DEC is 1 at tt all-off, ss all-off and ss all-on, and is
+       one code high at tt all-on (16 against 15; pending search-smallest): the first trial starts
+       the oscillator from rest (the unfused code 0 does not oscillate) and is strobed before its
+       swing has grown, so a threshold of 15 or less reads 16; the fused code (the all-off
+       search's, 24 to 29) is not reached
    * - DR2
      - the fixed trim word is not the lower-swing end everywhere
      - high
