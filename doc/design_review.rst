@@ -31,10 +31,10 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
        the falling edge, sampling DEC at the strobe, gave 618 misses (a scratch copy, not a
        planted fault). The per-code sweep (make sweep-codes, extracted, tester's conditions):
        FOUND equals the smallest code whose DEC is 1 at tt all-off, ss all-off and ss all-on, and is
-       one code high at tt all-on (16 against 15; pending search-smallest): the first trial starts
-       the oscillator from rest (the unfused code 0 does not oscillate) and is strobed before its
-       swing has grown, so a threshold of 15 or less reads 16; the fused code (the all-off
-       search's, 24 to 29) is not reached
+       one code high at tt all-on (16 against 15; pending search-smallest): before the search the
+       tail runs at the unfused code 0, where the oscillator swings little or not at all, and the
+       first trial (code 15) is strobed before its swing has grown, so a threshold near 15 reads a
+       code high; the fused code (the all-off search's, 24 to 29) is not reached
    * - DR2
      - the fixed trim word is not the lower-swing end everywhere
      - high

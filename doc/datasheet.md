@@ -139,10 +139,11 @@ larger code, and which end that is changes with process.
    (43 ns in the benches: EN at 2 ns, TRIM_REQ at 5 ns), past the detector's reference loop's
    start (about 25 ns). The search tries bits 4 to 0, one per cycle; DONE rises five edges after
    the first trial (95 ns in the benches). Read FOUND while DONE is high. This is FOUND_off.
-3. Before the search the tail runs at TRIM_WORD (0 before fusing), where the oscillator does not
-   start: the first trial (code 15) starts it from rest and is strobed 5 ns later, before its
-   swing has grown. A part whose threshold is 15 or less therefore reads 16 at that word
-   (seen at typical, all-on: 16 against 15). The fused code is the all-off search's at every
+3. Before the search the tail runs at TRIM_WORD (0 before fusing), where the oscillator swings
+   little or not at all (typical: nothing at the all-off word; 0.165 V at the all-on word in the
+   slow per-code sweep): the first trial (code 15) is strobed 5 ns after the tail moves from
+   there, before the swing has grown. A part whose threshold is near 15 therefore reads a code
+   high at that word (seen at typical, all-on: 16 against 15). The fused code is the all-off search's at every
    corner simulated (26 to 29), so this does not reach the fuse here.
 4. Lower TRIM_REQ (DONE falls within three edges; TC returns to TRIM_WORD). Apply the all-on word
    (W = 16383) and raise TRIM_REQ again: the search starts on the third edge after it (no reset

@@ -473,7 +473,7 @@ before use: benches share no results), reltol 1e-3 (the search at ss found 30 wh
 KLU (no gain), a two-stage tank_ac sweep (the operating points dominate).
 Attempt 2 (24 December): each bench's cost measured alone first (scratch copies of CI's decks,
 typical, one ngspice each, the machine otherwise idle). A trim search ran 585 s: 27,600 steps at
-rest (the tail at the unfused code 0 does not oscillate; 2 ps steps, 5.2 ms each) to the first
+rest (the tail at the unfused code 0 does not oscillate at this word; 2 ps steps, 5.2 ms each) to the first
 trial, 43,000 while oscillating (1.1 ps, set by the truncation error, not by the 2 ps bound; 10.3
 ms each, 82% of it in the MOS models: 391 PSP instances). The whole deck after the trim ran 505
 s, a trip seed 84 s with 44 s for its run without mismatch, vgon_step 345 s (40 ns).
