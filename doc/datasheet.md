@@ -144,7 +144,7 @@ larger code, and which end that is changes with process.
    slow per-code sweep): the first trial (code 15) is strobed 5 ns after the tail moves from
    there, before the swing has grown. A part whose threshold is near 15 therefore reads a code
    high at that word (seen at typical, all-on: 16 against 15). The fused code is the all-off search's at every
-   corner simulated (26 to 29), so this does not reach the fuse here.
+   corner simulated (24 to 29), so this does not reach the fuse here.
 4. Lower TRIM_REQ (DONE falls within three edges; TC returns to TRIM_WORD). Apply the all-on word
    (W = 16383) and raise TRIM_REQ again: the search starts on the third edge after it (no reset
    this time). FOUND_on.
