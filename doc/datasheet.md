@@ -181,9 +181,10 @@ schematic), through the comparator's strobe and reset on the tank: stop it after
   array's own edges (the turn-off edges finish before the turn-on edges; 67 to 225 mrad with VGON
   from an ideal source, schematic): budget it in the loop, or change the word where the loop
   allows.
-- **The oscillating frequency against the small-signal one.** The tank runs about 1% above the
-  stripe solve's small-signal resonance (12.197 against 12.074 GHz at typical, vgon_step), and two
-  words that the solve places 1 to 7 ppm apart can step 76 to 456 ppm in oscillation: calibrate
+- **The oscillating frequency against the small-signal one.** The tank runs 0.7 to 0.8% above
+  the stripe solve's small-signal resonance (12.145 against 12.056 GHz at typical, 12.248 against
+  12.149 at fast_cold; vgon_step, extracted, CI), and two words that the solve places under 3 ppm
+  apart can step 53 to 878 ppm in oscillation: calibrate
   the sorted list on the running part.
 - **Power-up order.** IBIAS first: switch_bias, VBC and the detector's reference run from it
   whether EN is high or not (about 3 mA with EN low), so VGON is settled before EN. Then EN; the
