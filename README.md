@@ -198,7 +198,8 @@ The solve sits within 1.84 ppm of ngspice's AC of the same tank (solve_check, CI
 Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`,
 24 December 2026, commit bad55aa, nothing else running; CI itself puts up to two ngspice runs on a
 core, since each whole, startup and trip run simulates two decks side by side) took 2,992 s:
-core.toml 221 s, run beside pestrip.toml's 2,959 s. The CI before it, on 23-24 December, took
+core.toml 221 s, run beside pestrip.toml's 2,959 s (the same tree with only documents changed,
+commit c8fd747, then took 3,064 s with the same verdicts). The CI before it, on 23-24 December, took
 2,728 s, and one with the machine loaded 20 to 26 by other work 3,992 s. Each bench's runs in the
 last CI (the spread over its corners or seeds):
 
