@@ -187,7 +187,8 @@ schematic), through the comparator's strobe and reset on the tank: stop it after
   apart can step 53 to 878 ppm in oscillation: calibrate
   the sorted list on the running part.
 - **Power-up order.** IBIAS first: switch_bias, VBC and the detector's reference run from it
-  whether EN is high or not (about 3 mA with EN low), so VGON is settled before EN. Then EN; the
+  whether EN is high or not (about 5 mA with EN low at typical: switch_bias 3.1 mA and VBC's
+  branch 1.7 mA, with VBS and VBD beside them), so VGON is settled before EN. Then EN; the
   trimmed part starts within 20 ns (18.2 ns at slow_hot, extracted). EN low stops the tail.
 - **Power.** 25.1 mW at typical after trim (whole, extracted).
 - **Phase noise.** An estimate from .noise, not a periodic noise analysis: Leeson's law with the
