@@ -1,5 +1,6 @@
-* pestrip_tb: the bench around the whole pestrip, shared by the decks trim, whole and startup
-* (the command benches pestrip.whole_bench and pestrip.startup_bench run them).
+* pestrip_tb: the bench around the whole pestrip, shared by the decks trim, whole and vgon_step
+* (the command benches pestrip.whole_bench and pestrip.vgon_step_bench run them) and by the sweeps
+* of make hold and make sweep-codes.
 *
 * The including deck adds TRIM_REQ (source REQS) and the word (sources WS0..WS13), and sets the
 * parameters c4..c0 (TRIM_WORD, DC).  EN rises at 2 ns.  Inputs come through real source

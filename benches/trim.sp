@@ -1,5 +1,5 @@
 trim: one production trim search of pestrip, as the tester runs it
-* Run by the command benches whole and startup at the tester's conditions (the corner's process at
+* Run by the command bench whole (and make hold) at the tester's conditions (the corner's process at
 * 1.2 V and 27 C), twice side by side: once with the all-off word (won = 0) and once with the all-on
 * word (won = 1); the tester fuses the larger FOUND.  EN rises at 2 ns and TRIM_REQ just after the
 * first TRIM_CLK edge (5.05 ns), and stays high.  The trim logic releases its reset on the second

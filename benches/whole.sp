@@ -1,14 +1,15 @@
-whole: pestrip with the fused trim code, four words at the corner
+whole: pestrip with the fused trim code, start-up and four words at the corner
 * Run by the command bench pestrip.whole_bench after the trim (benches/trim.sp), with the larger
 * of the two FOUND codes as TRIM_WORD (c4..c0), at the corner's own supply and temperature.
-* TRIM_REQ low.  EN rises at 2 ns.  The all-on word first, measured 22..30 ns (start-up takes 12 to
-* 17 ns from EN at the slow corners); then, each after 5 ns to settle from the word change, the
-* all-off word 35..41 ns and the in-band words of lowest and of highest R_p at the corner (wd3, wd4,
-* which the command finds with the stripe solve at the corner) 46..52 and 57..63 ns.
-* v(P)-v(N), v(OUTP)-v(OUTN) and the supply current from 20 ns go to whole.txt for
-* pestrip.whole_bench (swings, frequencies, cover margin, power).
+* TRIM_REQ low.  An operating point with EN low (no .ic on P or N), EN rising at 2 ns with a charge
+* of C_tank x 1 mV across P-N at its 50% point (benches/pestrip_tb.spice).  The command sets the
+* words: wd1 the end word of lower R_p at the corner (it swings less at the fused code), so the run
+* starts up there, measured 22..30 ns (start-up takes up to about 18 ns from EN at the slow
+* corners); then, each after 5 ns to settle from the word change, the other end word (wd2) 35..41 ns
+* and the in-band words of lowest and of highest R_p (wd3, wd4) 46..52 and 57..63 ns; all four from
+* the stripe solve at the corner.  v(P)-v(N), v(OUTP)-v(OUTN) and the supply current from 0 go to
+* whole.txt for pestrip.whole_bench (start-up, swings, frequencies, cover margin, power).
 .include $ROOT/benches/pestrip_tb.spice
-.param wd1 = 16383 wd2 = 0
 .func wbit(w, k) = floor(w / 2^k) - 2 * floor(w / 2^(k + 1))
 VREQ REQS 0 0
 VWS0 WS0 0 pwl(0 {wbit(wd1,0)*vdd} 30n {wbit(wd1,0)*vdd} 30.05n {wbit(wd2,0)*vdd} 41n {wbit(wd2,0)*vdd} 41.05n {wbit(wd3,0)*vdd} 52n {wbit(wd3,0)*vdd} 52.05n {wbit(wd4,0)*vdd})
@@ -28,7 +29,7 @@ VWS13 WS13 0 pwl(0 {wbit(wd1,13)*vdd} 30n {wbit(wd1,13)*vdd} 30.05n {wbit(wd2,13
 .save v(xdut.p) v(xdut.n) v(outp) v(outn) i(vdd)
 .control
 set num_threads=1
-tran 1p 63n 20n 2p
+tran 1p 63n 0 2p
 let pn = v(xdut.p) - v(xdut.n)
 let outd = v(outp) - v(outn)
 let idd = -i(vdd)

@@ -84,7 +84,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - one fused code across temperature
      - high
      - PTAT IBIAS; switch Ron held to a metal law by switch_bias
-     - whole and startup trim at 1.2 V, 27 C and run the corner; make hold (extracted, tt, ss and
+     - whole trims at 1.2 V, 27 C and runs the corner; make hold (extracted, tt, ss and
        ff, four supply-temperature ends): k 0.859 to 1.103 against the plan's 0.95 to 1.05
        (pending hold-k; doc/hold.md)
    * - DR11
@@ -164,7 +164,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - benches without switch_bias misjudge Ron
      - medium
      - switch_bias in every bench that holds the tank
-     - tank_ac, steps, whole, startup include it
+     - tank_ac, steps, whole, vgon_step include it
    * - R3.8
      - the stripe solve is not fed from the tank it models
      - high

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Plots three of the datasheet's curves from the folders of runs already made.
 
-  startup RUN   the start-up at the fused code: v(P) - v(N) and its envelope against time, from a
-                startup run's folder (startup.txt and command.log), -> doc/plots/startup.png
+  startup RUN   the start-up at the fused code: v(P) - v(N) and its envelope against time up to
+                the first word change, from a whole run's folder (whole.txt and command.log),
+                -> doc/plots/startup.png
   trip RUN      the trip swing of the mismatch samples, a histogram with the run without
                 mismatch marked, from a trip run's folder (slow_cold_sample_*/command.log),
                 -> doc/plots/trip_hist.png
   hold          k of each word at each condition and process, from build/hold (make hold),
                 -> doc/plots/hold_k.png
 Each plot's title names what it was drawn from; a missing or garbled input fails.
-Usage: python3 model/plot_datasheet.py startup build/run/spec/startup/slow_hot
+Usage: python3 model/plot_datasheet.py startup build/signoff/pestrip/spec/whole/slow_hot
        python3 model/plot_datasheet.py trip build/signoff/pestrip/spec/trip
        python3 model/plot_datasheet.py hold
 """
@@ -28,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pestrip import hold  # noqa: E402
-from pestrip.startup_bench import T_EN  # noqa: E402
+from pestrip.whole_bench import T_EN, WINDOWS  # noqa: E402
 from pestrip.wave import envelope, read_wrdata  # noqa: E402
 
 PLOTS = ROOT / "doc/plots"
@@ -46,12 +47,13 @@ def printed(path: Path) -> dict[str, float]:
 
 
 def startup(folder: Path) -> None:
-    d = read_wrdata(folder / "startup.txt", ["pn"])
+    d = read_wrdata(folder / "whole.txt", ["pn", "outd", "idd"])
     v = printed(folder / "command.log")
-    for key in ("t90_ns", "found"):
+    for key in ("t90_ns", "found", "wd1"):
         if key not in v:
             raise ValueError(f"{folder}/command.log holds no {key}")
-    t, pn = d["time"], d["pn"]
+    first = d["time"] <= WINDOWS[0][1]
+    t, pn = d["time"][first], d["pn"][first]
     te, e = envelope(t, pn)
     fig, ax = plt.subplots(**_FIG)
     ax.plot(t * 1e9, pn, lw=0.3, color="0.6", label="v(P) - v(N)")
@@ -61,8 +63,8 @@ def startup(folder: Path) -> None:
                label=f"90% of the settled swing, {v['t90_ns']:.1f} ns after EN")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title(f"Start-up at the fused code {int(v['found'])}: {folder.name} "
-                 "(transistor level, extracted core)", fontsize=9)
+    ax.set_title(f"Start-up at the fused code {int(v['found'])}, word {int(v['wd1'])}: "
+                 f"{folder.name} (transistor level, extracted core)", fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -3,7 +3,7 @@
 The tester trims at 1.2 V and 27 C: it runs the search at the all-off and at the all-on word and
 fuses the larger FOUND (the end that swings less needs the larger code, and which end that is
 flips with Ron over corners).  The part then works at any supply and temperature with that one
-code.  So the benches whole and startup first run benches/trim.sp on the corner's process (and
+code.  So the bench whole first runs benches/trim.sp on the corner's process (and
 mismatch draw) at 1.2 V and 27 C, then their own deck at the corner's supply and temperature with
 the fused code on TRIM_WORD.  Separate ngspice runs, because the trim logic's Icarus simulation inside
 d_cosim can't be started again after an ngspice `reset`.

@@ -146,14 +146,14 @@ in signoff/ (pestrip.toml, core.toml).
   5% derate); the command bench flow (pestrip/flow_bench.py) runs it (doc/flow.md).
 - `pestrip/`: product Python: measurements (wave, q2, steps), the stripe model and network solve
   (stripes), the block characterisation for it (characterise), the command benches (steps_bench,
-  whole_bench, startup_bench, with the tester's trim in trimmed; logic_bench, which runs the two
+  whole_bench, which reads start-up too, with the tester's trim in trimmed; logic_bench, which runs the two
   Icarus benches and reads their summary lines), the Verilog-A model's parameters from block
   runs (osc_params) and its bench against the transistors (agree_bench), the phase-noise
   estimate (pn_bench), and the make targets' sweeps (hold, crossings, code_table, sweep_codes).
 - `model/`: pestrip_osc.va, the oscillator's Verilog-A model (a tank with the gain cell's
   limiting negative conductance, ddt only; doc/model.md), and the stripe fit's scripts.
 - `benches/`: plain decks (tank_ac, trip, tail step in blocks/) and the decks of the command
-  benches (trim, whole, startup on pestrip_tb); `benches/blocks/` the leaf blocks' design benches.
+  benches (trim, whole, vgon_step on pestrip_tb); `benches/blocks/` the leaf blocks' design benches.
 - `layout/`: core.tcl (the core in Magic, `make layout`), leads.py (its leads' resistances into
   spice/core_leads.spice), plot_layout.py (`make layout-plot`).
 - `signoff/`: pestrip.limits.toml (the specification's locked corners and rows, included unchanged),
@@ -169,11 +169,12 @@ in signoff/ (pestrip.toml, core.toml).
 ### Bench conventions
 IBIAS from the bench is proportional to absolute temperature (100 uA at 27 C). TRIM_CLK, EN,
 TRIM_REQ, W and TRIM_WORD come through 50 to 100 ohm with 50 ps edges; the outputs carry 50 fF per
-side. The tester trims at 1.2 V and 27 C: the whole and startup benches run the search on the
-corner's process at 1.2 V and 27 C, fuse the larger of the all-off and all-on codes, and then run
-the corner's own supply and temperature with that one code (so drift of the fused code over supply
-and temperature is judged). The whole bench measures the two end words and the two in-band words
-of lowest and highest R_p at its corner (from the stripe solve run inside the bench), so the swing
+side. The tester trims at 1.2 V and 27 C: the whole bench runs the search on the corner's process
+at 1.2 V and 27 C, fuses the larger of the all-off and all-on codes, and then runs the corner's own
+supply and temperature with that one code (so drift of the fused code over supply and temperature
+is judged). That run starts from EN at the end word of lower R_p with a 1 mV kick across P-N at
+EN's 50% point (the start-up row), then measures the other end word and the two in-band words of
+lowest and highest R_p at its corner (from the stripe solve run inside the bench), so the swing
 rows cover every word in the band.
 
 ### The stripe model

@@ -60,8 +60,8 @@ slack_slow and slack_fast are missed: every path meets but those to TC. At slow 
 after TRIM_CLK rises (clock tree 0.36 ns, tc_own's clock to Q 0.39 ns with its five loads, the
 mux 0.34 ns, the output buffer 0.14 ns; 1.52 ns with the search's and the fused word's muxes
 after the search's registers, the first cut), against the 0.3 ns the plan's trial timing leaves
-the cells before the tail, tank and detector take the rest of the half period. The whole and
-startup benches run the logic through d_cosim with about 0.19 ns from clock to TC, so their
+the cells before the tail, tank and detector take the rest of the half period. The whole
+bench runs the logic through d_cosim with about 0.19 ns from clock to TC, so their
 searches assumed that budget. This is the trial's timing, not a flow setting: doc/failures.md
 ("The trim logic's gates miss the trial's budget for TC") and signoff/pending.
 
