@@ -52,8 +52,8 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
      - the start-up bench did not start from 1 mV
      - medium
      - operating point with EN low, a C_tank x 1 mV kick at EN's 50% point
-     - startup bench: start_imbalance_mv 1.07 to 1.14; t90 11.8 ns (typical, code 16) and 13.1 ns
-       (slow_cold, code 20) in the start-up deck run with fixed codes (schematic)
+     - whole, its run at the corner from EN at the all-off word: start_imbalance_mv 1.10 to 1.26;
+       t90 18.3 ns (slow_hot) and 14.8 ns (slow_cold) at the fused code 29 (extracted, CI)
    * - DR5
      - Q from a running gain cell is not the tank's Q
      - medium
@@ -182,7 +182,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
        mismatch starts near its trip and its staircase takes 6 mV steps; the extracted core's
        fingers joined for simulation, in core.toml too; the tester's request at 5 ns; the two
        configurations side by side
-     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,992 s with nothing
-       else running (24 December; 2,728 s the day before, 3,992 s with the machine loaded 20 to 26
-       by other work), not the 30 minutes aimed at (pending ci-time; two attempts and the CPU
-       analysis in doc/failures.md)
+     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,326 s and 275.6
+       CPU-minutes with nothing else running (25 December, start-up read from whole; 2,992 s on 24
+       December, 3,992 s with the machine loaded 20 to 26 by other work), not the 30 minutes
+       aimed at (pending ci-time; the attempts and the CPU analysis in doc/failures.md)

@@ -44,10 +44,11 @@ hand-written SPICE (spice/pestrip.spice).
 
 ## Results
 
-Figures from the clean-clone CI of 24 December 2026 (`.ci/run` at commit bad55aa, `signoff run`
-on every corner: "CI") unless a row says otherwise; the rows that the day's changes (the nodal
-stripe solve, the search's request at 5 ns, the trip windows, TC from flops) left alone read the
-same as in the CI of 23-24 December. "Extracted" means
+Figures from the clean-clone CI of 25 December 2026 (`.ci/run` at commit 773908d, `signoff run`
+on every corner: "CI") unless a row says otherwise; every row but those of the whole bench read the
+same as in the CI of 24 December (commit bad55aa). Since 25 December the whole bench's run at the
+corner starts up at the all-off word and measures the all-on word after a word change, which moved
+swing_min by -2 mV and swing_max by +2 mV. "Extracted" means
 transistor-level ngspice with the drawn core's extraction (Magic, capacitance only, each
 transistor's fingers joined again into one instance: layout/merge_fingers.py) and its leads' drawn
 series resistance (spice/core_leads.spice), the other blocks from their xschem schematics (the
@@ -64,11 +65,11 @@ signoff/pending; core.toml ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | core_band_high (core.toml) | the same in the core's own configuration | 12.265 GHz (slow_hot); 11.970 GHz on Magic's netlist as written, one instance a finger (doc/failures.md) | tank_ac, extracted, CI | met (SIGNOFF PASS core) |
 | mean_step | <= 10 ppm | 6.32 (fast_cold) to 8.07 ppm (typical) | steps, model, CI | met |
 | max_step (stretch) | <= 26 ppm | 32.8 (slow_hot) to 43.4 ppm (typical) | steps, model, CI | missed (stretch) |
-| swing_min | >= 0.4 V after trim | 0.417 V (slow_hot, all-off word); 0.462 to 0.504 V elsewhere | whole, extracted, CI | met, 17 mV to spare |
-| swing_max | <= 0.7 V after trim | 0.717 V (fast_cold, all-on word); 0.683 V typical, 0.597 slow_hot, 0.558 slow_cold | whole, extracted, CI | **missed, pending** |
+| swing_min | >= 0.4 V after trim | 0.415 V (slow_hot, all-off word); 0.459 to 0.503 V elsewhere | whole, extracted, CI | met, 15 mV to spare |
+| swing_max | <= 0.7 V after trim | 0.719 V (fast_cold, all-on word); 0.686 V typical, 0.597 slow_hot, 0.558 slow_cold | whole, extracted, CI | **missed, pending** |
 | power | <= 26 mW at typical | 25.1 mW | whole, extracted, CI | met |
 | function_typ, function | cover margin >= 0 | 517 MHz (typical); 113 (fast_cold) to 268 MHz | whole, extracted, CI | met |
-| startup | <= 20 ns at slow | 18.2 ns (slow_hot), 14.8 ns (slow_cold) | startup, extracted, CI | met, 1.8 ns to spare |
+| startup | <= 20 ns at slow | 18.3 ns (slow_hot), 14.8 ns (slow_cold), all-off word, from a 1.10 mV kick | whole, extracted, CI | met, 1.7 ns to spare |
 | detector_loop | phase margin >= 45 deg | 54.2 (fast_cold) to 64.5 deg | det_loop, schematic, CI | met |
 | trip_mismatch | sigma <= 16.67 mV, 40 seeds at slow_cold | 12.3 mV (trip without mismatch 471.1 mV; 6 mV staircase steps) | trip, schematic, CI | met |
 | model_agree | Verilog-A model within 0.5% of transistor transients in frequency | 0.146% (fast_cold, all-on word); 0.058% typical, 0.025% slow_hot, 0.062% slow_cold; swing 14 to 18% low (not judged, pending model-swing) | agree, model against extracted, CI | met |
@@ -196,30 +197,29 @@ The solve sits within 1.84 ppm of ngspice's AC of the same tank (solve_check, CI
 
 ## Times
 
-Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`,
-24 December 2026, commit bad55aa, nothing else running; CI itself puts up to two ngspice runs on a
-core, since each whole, startup and trip run simulates two decks side by side) took 2,992 s:
-core.toml 221 s, run beside pestrip.toml's 2,959 s (the same tree with only documents changed,
-commit c8fd747, then took 3,064 s with the same verdicts). The CI before it, on 23-24 December, took
-2,728 s, and one with the machine loaded 20 to 26 by other work 3,992 s. Each bench's runs in the
-last CI (the spread over its corners or seeds):
+Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`
+with an empty HOME, 25 December 2026, commit 773908d, nothing else running; CI itself puts up to
+two ngspice runs on a core, since each whole and trip run simulates two decks side by side) took
+2,326 s and 275.6 CPU-minutes (user and system time of the whole `.ci/run`): core.toml 169 s, run
+beside pestrip.toml's 2,307 s. Before the startup bench was folded into whole, CI took 2,992 s
+(24 December, commit bad55aa) and 3,064 s (commit c8fd747). Each bench's runs in the last CI (the
+spread over its corners or seeds, from the first to the last file written in each run folder):
 
 | bench | runs | wall time a run in CI |
 |---|---|---|
-| whole (the stripe solve, two trim searches side by side to 97 ns each, then 63 ns at the corner) | 4 | 34 to 43 min (the searches 22 to 30 min, the deck 13 min) |
-| startup (the trim, then 25 ns) | 2 | 24 min |
-| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 8.8 to 9.6 min |
-| tail_step | 4 | 3.6 to 4.3 min |
-| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | 4 | 2.6 to 2.8 min |
-| tank_ac (66 AC sweeps) | 4 | 2.6 to 2.9 min |
-| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | 1 | 2.0 min |
-| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 1.0 to 3.6 min |
-| steps, solve_check (the tank's block, the breaks' matrix and the switches, then the solve; solve_check adds 16 AC sweeps) | 4 each | 1.5 to 2.1 min |
+| whole (the stripe solve, two trim searches side by side to 97 ns each, then 63 ns at the corner from EN) | 4 | 28 to 34 min |
+| vgon_step (stripe solve, then 50 ns of pestrip at 1 ps steps) | 4 | 7.8 to 8.5 min |
+| tail_step | 4 | 2.8 to 3.2 min |
+| agree (AC, DC sweep, four driven runs, the model, two 6 ns transistor transients) | 4 | 2.6 to 3.3 min |
+| tank_ac (66 AC sweeps) | 4 | 1.8 to 2.3 min |
+| flow (the stock OpenROAD flow to detailed route, timing at two corners; 2 threads) | 1 | 2.0 min (CI of 24 December) |
+| trip (one seed, with its run without mismatch beside it; 6 mV steps) | 40 | 0.7 to 2.5 min |
+| steps, solve_check (the tank's block, the breaks' matrix and the switches, then the solve; solve_check adds 16 AC sweeps) | 4 each | 1.4 to 2.0 min |
 | pn, sb_level, sb_loop, det_loop, tail_supply, logic | 4 each (logic 1) | under 15 s |
 
 Outside CI: `make layout` about 10 s; `make test` about 15 s; `make hold` 3,255 s and `make
 sweep-codes` 3,484 s, side by side on 7 cores.
 
-CI is over the 30 minutes aimed at (pending ci-time): the trims (two search transients of the whole
-oscillator in each of the six whole and startup runs) and the 40 trip seeds carry it, about 290
-CPU-minutes in all (doc/failures.md).
+CI is over the 30 minutes and the 150 CPU-minutes aimed at (pending ci-time): the trims (two search
+transients of the whole oscillator in each of the four whole runs) and the 40 trip seeds carry it
+(doc/failures.md).

@@ -69,7 +69,7 @@ passives best).
 
 ## Results
 
-From the clean-clone CI of 24 December 2026 (`signoff run` at the four corners, commit bad55aa). The README's results table
+From the clean-clone CI of 25 December 2026 (`signoff run` at the four corners, commit 773908d). The README's results table
 has every row of the sign-off with its status.
 
 | figure | value (corner) | limit | run, source |
@@ -78,11 +78,11 @@ has every row of the sign-off with its status.
 | all-on word, lowest frequency over the 32 tail codes | 12.265 GHz (slow_hot) | >= 12.15 | tank_ac, extracted |
 | mean sorted step in the band | 6.32 (fast_cold) to 8.07 ppm (typical) | <= 10 | steps, model |
 | largest sorted step in the band | 32.8 to 43.4 ppm | <= 26 (stretch, missed) | steps, model |
-| swing after trim, the lower end word | 0.417 V (slow_hot) to 0.504 V | >= 0.4 | whole, extracted |
-| swing after trim, the higher end word | 0.558 to 0.717 V (fast_cold) | <= 0.7 (**missed** at fast_cold) | whole, extracted |
+| swing after trim, the lower end word | 0.415 V (slow_hot) to 0.503 V | >= 0.4 | whole, extracted |
+| swing after trim, the higher end word | 0.558 to 0.719 V (fast_cold) | <= 0.7 (**missed** at fast_cold) | whole, extracted |
 | power after trim | 25.1 mW (typical) | <= 26 | whole, extracted |
 | band covered, margin at the doubler input | 113 (fast_cold) to 517 MHz (typical) | >= 0 | whole, extracted |
-| start-up, EN to 90% swing from 1 mV | 18.2 ns (slow_hot), 14.8 ns (slow_cold) | <= 20 | startup, extracted |
+| start-up, EN to 90% swing from 1 mV, all-off word | 18.3 ns (slow_hot), 14.8 ns (slow_cold) | <= 20 | whole, extracted |
 | trip, sigma of 40 mismatch seeds at slow_cold | 12.3 mV (trip 471.1 mV without mismatch); largest deviation 24.1 mV | <= 16.67; each <= 50 | trip, schematic |
 | detector loop's phase margin | 54.2 (fast_cold) to 64.5 deg | >= 45 | det_loop, schematic |
 | VGON (switch on-level) | 56 mV (slow_cold) to 384 mV (fast_cold) | >= 50 mV | sb_level, schematic |
@@ -106,8 +106,8 @@ Swing against tail code at both end words (`make sweep-codes`, extracted):
 
 ![swing against tail code](plots/swing_vs_code.png)
 
-Start-up at the fused code, slow_hot (`signoff sim signoff/pestrip.toml startup --corner
-slow_hot`, extracted, `python3 model/plot_datasheet.py startup`):
+Start-up at the fused code, slow_hot (the whole bench's run in the CI of 25 December, extracted,
+`python3 model/plot_datasheet.py startup`):
 
 ![start-up](plots/startup.png)
 
@@ -189,7 +189,7 @@ schematic), through the comparator's strobe and reset on the tank: stop it after
 - **Power-up order.** IBIAS first: switch_bias, VBC and the detector's reference run from it
   whether EN is high or not (about 5 mA with EN low at typical: switch_bias 3.1 mA and VBC's
   branch 1.7 mA, with VBS and VBD beside them), so VGON is settled before EN. Then EN; the
-  trimmed part starts within 20 ns (18.2 ns at slow_hot, extracted). EN low stops the tail.
+  trimmed part starts within 20 ns (18.3 ns at slow_hot; whole, extracted, CI). EN low stops the tail.
 - **Power.** 25.1 mW at typical after trim (whole, extracted).
 - **Phase noise.** An estimate from .noise, not a periodic noise analysis: Leeson's law with the
   noise factor at the operating point and the tank's Q2 (pn bench), at the smallest swing a trimmed

@@ -465,7 +465,7 @@ flop, a mux and a buffer of this kit at ss, so a third attempt has to move the t
 (the strobe later in the cycle, or the next trial on TC as soon as DEC resolves), with the
 analog part's settling checked against it as in attempt 1.
 
-## CI takes more than its 30 minutes (ci-time; open, two attempts)
+## CI takes more than its 30 minutes (ci-time; open, three attempts)
 Seen: clean-clone CI 2,728 s (23-24 December, nothing else running), against the 30 minutes that
 CI aims at; 3,992 s with the machine loaded by other work.
 Attempt 1 (the session before, none kept): a content-keyed cache of identical trims (removed
@@ -495,7 +495,15 @@ seeds 70, the four whole decks 34, vgon_step 33, the rest about 40), so at least
 cores, CI's 2 to 3 minutes of set-up and the core's configuration aside. 30 minutes needs fewer
 search transients (benches share no results: each whole and startup run trims for itself, the
 slow corners four times the same trim) or less simulated oscillator time than the rows ask for.
-CI after attempt 2: see signoff/pending (ci-time) and the README's times.
+CI after attempt 2: 2,992 s (24 December, commit bad55aa).
+Attempt 3 (25 December, kept): start-up read from the whole bench, whose run at the corner already
+started from EN with the 1 mV kick at the fused code; the whole run now starts at the end word of
+lower R_p and saves from 0, and the startup bench, with its two trim searches at each slow corner,
+goes. Clean-clone CI: 2,326 s and 275.6 CPU-minutes (user and system of `.ci/run`), same
+verdicts. Still over the 30 minutes and the 150 CPU-minutes: the eight searches of the four whole
+runs and the 40 trip seeds carry it; what is left is the plan's cuts (one search a run unless the
+all-on word swings less by more than a tail step, the word change inside the whole run, the trip
+at most 20 s a seed). See signoff/pending (ci-time) and the README's times.
 
 ## The Verilog-A model's first cut ran 0.55% fast
 Seen: with the tank's L, C and R_p from its AC with EN low (tail off) and the gain cell's DC law,
