@@ -176,7 +176,9 @@ supply and temperature with that one code (so drift of the fused code over suppl
 is judged). That run starts from EN at the end word of lower R_p with a 1 mV kick across P-N at
 EN's 50% point (the start-up row), then measures the other end word and the two in-band words of
 lowest and highest R_p at its corner (from the stripe solve run inside the bench), so the swing
-rows cover every word in the band.
+rows cover every word in the band. The first word's swing still rises about 1% over its window
+(0.410 to 0.416 V from 22 to 30 ns at slow_hot; whole, extracted, CI of 25 December), so it reads
+slightly low there.
 
 ### The stripe model
 Each stripe is two coupled half-inductors meeting at its centre (the centre tap for the fixed

@@ -187,8 +187,10 @@ schematic), through the comparator's strobe and reset on the tank: stop it after
   apart can step 53 to 878 ppm in oscillation: calibrate
   the sorted list on the running part.
 - **Power-up order.** IBIAS first: switch_bias, VBC and the detector's reference run from it
-  whether EN is high or not (about 5 mA with EN low at typical: switch_bias 3.1 mA and VBC's
-  branch 1.7 mA, with VBS and VBD beside them), so VGON is settled before EN. Then EN; the
+  whether EN is high or not (about 5 mA with EN low at typical: switch_bias 3.1 mA, sb_level,
+  schematic; VBC's branch 1.7 mA, with VBS and VBD beside them; the whole macro 5.24 mA at
+  typical, 3.70 (slow_cold) to 6.18 mA (fast_cold), whole, extracted, CI, mean supply current
+  before EN rises), so VGON is settled before EN. Then EN; the
   trimmed part starts within 20 ns (18.3 ns at slow_hot; whole, extracted, CI). EN low stops the tail.
 - **Power.** 25.1 mW at typical after trim (whole, extracted).
 - **Phase noise.** An estimate from .noise, not a periodic noise analysis: Leeson's law with the
