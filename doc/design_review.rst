@@ -182,7 +182,7 @@ Runs named `signoff sim` are one bench at one corner on signoff/pestrip.toml; "C
        mismatch starts near its trip and its staircase takes 6 mV steps; the extracted core's
        fingers joined for simulation, in core.toml too; the tester's request at 5 ns; the two
        configurations side by side
-     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,326 s and 275.6
-       CPU-minutes with nothing else running (25 December, start-up read from whole; 2,992 s on 24
-       December, 3,992 s with the machine loaded 20 to 26 by other work), not the 30 minutes
+     - CI on a clean clone passes: SIGNOFF PASS core, SIGNOFF OPEN pestrip, 2,499 s and 294.4
+       CPU-minutes (/usr/bin/time -v) with nothing else running (25 December, start-up read from
+       whole; 2,992 s on 24 December, 3,992 s with the machine loaded 20 to 26 by other work), not the 30 minutes
        aimed at (pending ci-time; the attempts and the CPU analysis in doc/failures.md)

@@ -200,10 +200,11 @@ The solve sits within 1.84 ppm of ngspice's AC of the same tank (solve_check, CI
 ## Times
 
 Wall times on this machine (8 cores; one ngspice thread a run). The last clean-clone CI (`.ci/run`
-with an empty HOME, 25 December 2026, commit 773908d, nothing else running; CI itself puts up to
-two ngspice runs on a core, since each whole and trip run simulates two decks side by side) took
-2,326 s and 275.6 CPU-minutes (user and system time of the whole `.ci/run`): core.toml 169 s, run
-beside pestrip.toml's 2,307 s. Before the startup bench was folded into whole, CI took 2,992 s
+under /usr/bin/time -v, with an empty HOME, CI=true and shared/ beside the clone, 25 December 2026,
+commit 5c7123d, nothing else running; CI itself puts up to two ngspice runs on a core, since each
+whole and trip run simulates two decks side by side) took 2,499 s and 294.4 CPU-minutes (user
+17,504 s and system 160 s): core.toml 225 s, run beside pestrip.toml's 2,468 s. The one before it
+(commit 773908d, the bench timings below) took 2,326 s and 275.6 CPU-minutes by bash's time. Before the startup bench was folded into whole, CI took 2,992 s
 (24 December, commit bad55aa) and 3,064 s (commit c8fd747). Each bench's runs in the last CI (the
 spread over its corners or seeds, from the first to the last file written in each run folder):
 

@@ -499,8 +499,8 @@ CI after attempt 2: 2,992 s (24 December, commit bad55aa).
 Attempt 3 (25 December, kept): start-up read from the whole bench, whose run at the corner already
 started from EN with the 1 mV kick at the fused code; the whole run now starts at the end word of
 lower R_p and saves from 0, and the startup bench, with its two trim searches at each slow corner,
-goes. Clean-clone CI: 2,326 s and 275.6 CPU-minutes (user and system of `.ci/run`), same
-verdicts. Still over the 30 minutes and the 150 CPU-minutes: the eight searches of the four whole
+goes. Clean-clone CI: 2,326 s and 275.6 CPU-minutes (bash's time), then 2,499 s and 294.4
+CPU-minutes (/usr/bin/time -v, user and system of `.ci/run`), same verdicts. Still over the 30 minutes and the 150 CPU-minutes: the eight searches of the four whole
 runs and the 40 trip seeds carry it; what is left is the plan's cuts (one search a run unless the
 all-on word swings less by more than a tail step, the word change inside the whole run, the trip
 at most 20 s a seed). See signoff/pending (ci-time) and the README's times.
